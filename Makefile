@@ -1,31 +1,53 @@
 # Madtrim
 PYTHON ?= python3
 CONFIG := signoff/madtrim.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: run test signoff load deps trim-range clean
+.PHONY: run test signoff layout pictures load deps trim-range crossings clean
 
 # Whole circuit at tt from a supply ramp, printing VREF
-run: deps
+run: deps layout
 	signoff sim $(CONFIG) func --corner tt
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+# Every configuration: the whole macro, then each drawn cell alone
+signoff: deps layout
 	signoff run $(CONFIG)
+	signoff run signoff/madtrim_pair.toml
+	signoff run signoff/madtrim_load.toml
 
 deps:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
-# Regenerates the load netlist from its generator
+# Drawn core: GDS of madtrim_pair and madtrim_load in build/gds, then LU.b and the wide-metal
+# spacing rules on both
+layout: deps
+	$(KLAYOUT) -r layout/madtrim_core.py
+	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds
+
+# The layout pictures in doc/
+pictures: layout
+	$(KLAYOUT) -r layout/picture.py
+
+# Regenerates the load netlist and the switches bench's reference copies
 load:
 	$(PYTHON) spice/madtrim_load.py
+	$(PYTHON) benches/switches_ref.py
 
-# Zero-slope codes at the three corners and over 20 mismatch seeds at tt (record in runs/)
-trim-range: deps
+# Zero-slope codes at the three corners over 20 mismatch seeds each (record in runs/trim-range.md)
+trim-range: deps layout
 	signoff sim $(CONFIG) trim --corner tt --samples 20
-	signoff sim $(CONFIG) trim --corner slow_cold
-	signoff sim $(CONFIG) trim --corner fast_hot
+	signoff sim $(CONFIG) trim --corner slow_cold --samples 20
+	signoff sim $(CONFIG) trim --corner fast_hot --samples 20
+
+# Each block's shortest bench at the crossings, outside CI (record in runs/crossings.md)
+CROSSINGS := ff_hot_low sf fs ff_cap_wcs ss_cap_bcs
+CROSSING_BENCHES := func margin loop leak switches power startup line
+crossings: deps layout
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim runs/crossings.toml $$bench --corner $$corner || exit 1; done; done
 
 clean:
 	rm -rf build

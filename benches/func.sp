@@ -21,6 +21,10 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(vref) i(vsup)
+
+* Tighter absolute tolerances suit nanoamp branches; without them ngspice stops on the
+* ramp at slow_cold with a timestep too small
+option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 tran 0.2u 2m
 meas tran vref_end find v(vref) at=2m
 meas tran idd_end avg i(vsup) from=1.8m to=2m

@@ -23,14 +23,14 @@ xdut63 vdd 0 vref63 pd h63 h63 h63 h63 h63 h63 madtrim
 rh63 vdd h63 1k
 xcl63 vref63 0 cap_cmim w=36.5u l=36.5u
 
-.nodeset v(xdut0.g)=0.1 v(xdut0.gs)=0.23 v(xdut0.d1)=0.4
-.nodeset v(xdut31.g)=0.1 v(xdut31.gs)=0.23 v(xdut31.d1)=0.4
-.nodeset v(xdut63.g)=0.1 v(xdut63.gs)=0.23 v(xdut63.d1)=0.4
+.nodeset v(xdut0.g)=0.13 v(xdut0.gs)=0.23 v(xdut0.d1)=0.39 v(xdut0.d3)=0.44
+.nodeset v(xdut31.g)=0.13 v(xdut31.gs)=0.23 v(xdut31.d1)=0.39 v(xdut31.d3)=0.44
+.nodeset v(xdut63.g)=0.13 v(xdut63.gs)=0.23 v(xdut63.d1)=0.39 v(xdut63.d3)=0.44
 
 * The sweep starts at the top, where the first operating point is easiest to find
 .control
-save v(vref0) v(vref31) v(vref63) @n.xdut0.xpair.xn1a.nsg13_lv_nmos[ids] @n.xdut31.xpair.xn1a.nsg13_lv_nmos[ids] @n.xdut63.xpair.xn1a.nsg13_lv_nmos[ids]
+save v(vref0) v(vref31) v(vref63) @n.xdut0.xmirror.xp2.nsg13_lv_pmos[ids] @n.xdut31.xmirror.xp2.nsg13_lv_pmos[ids] @n.xdut63.xmirror.xp2.nsg13_lv_pmos[ids]
 dc vsup 1.32 0.8 -0.01
-wrdata line.txt v(vref0) v(vref31) v(vref63) @n.xdut0.xpair.xn1a.nsg13_lv_nmos[ids] @n.xdut31.xpair.xn1a.nsg13_lv_nmos[ids] @n.xdut63.xpair.xn1a.nsg13_lv_nmos[ids]
+wrdata line.txt v(vref0) v(vref31) v(vref63) @n.xdut0.xmirror.xp2.nsg13_lv_pmos[ids] @n.xdut31.xmirror.xp2.nsg13_lv_pmos[ids] @n.xdut63.xmirror.xp2.nsg13_lv_pmos[ids]
 .endc
 .end

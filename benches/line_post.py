@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from madtrim.measure import (MAX_CORE_CURRENT, MIN_CORE_CURRENT, MeasureError,  # noqa: E402
-                             headroom, line_sensitivity, read_wrdata, worst)
+                             headroom, line_sensitivity, read_wrdata, run_log, worst)
 
 LIMIT = 1.5
 CODES = (0, 31, 63)
@@ -37,6 +37,7 @@ def main():
     vdd_min = float(os.environ["SIGNOFF_VDD_MIN"])
     vdd_max = float(os.environ["SIGNOFF_VDD_MAX"])
     try:
+        run_log(run_dir)
         sensitivities, lowest = figures(run_dir / "line.txt", vdd_min, vdd_max)
     except MeasureError as error:
         raise SystemExit(f"line: {error}")

@@ -1,31 +1,9 @@
-Madtrim loop: phase margin of the N1 follower loop and DC return ratio of the self-biased loop
+Madtrim loop: phase margins of the N1 and N3 follower loops, DC return ratio of the self-biased loop
 
-* Neither loop can be opened from outside the top, so this deck rebuilds the top from the
-* same blocks, wire loads and connections as spice/madtrim.spice, with two nets split by
-* 0 V probes. Keep it in step with the top.
-*   D1: the follower side (madtrim_shift pin D1, follower gates and xcc) is split from the
-*       N1 drain and its PMOS cascode.
-*   D2: the N2 drains are split from the source of the N2 cascode xnc2. Every path of the
-*       self-biased loop (N2 current, VBP, mirrors, G and X, back to N2) crosses this wire.
+.include benches/madtrim_loopbreak.spice
+
 * The return ratio T comes from Middlebrook's double injection (voltage, then current) at
 * each probe, so the operating point is that of the real top and both sides keep their load.
-.subckt madtrim_loopbreak VDD VSS VREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 D1 D1F D2 D2M
-xpd VDD VSS PD PDB VDDI VBPC BS madtrim_pd
-xstart VDD VDDI VSS PD VBP VBPC GS G madtrim_startup
-xmirror VDD VDDI VBP VBPC G GS D1 D2M VREF BS VSS madtrim_mirror
-xshift VDDI D1F G GS VSS madtrim_shift
-xpair D1 D2 G X GS VSS madtrim_pair
-xload VREF VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 madtrim_load
-xwvbp VBP VSS cparasitic c=10f
-xwvbpc VBPC VSS cparasitic c=10f
-xwg G VSS cparasitic c=5f
-xwgs GS VSS cparasitic c=5f
-xwx X VSS cparasitic c=2f
-xwd1 D1 VSS cparasitic c=2f
-xwd2 D2 VSS cparasitic c=2f
-xwvref VREF VSS cparasitic c=10f
-xwvddi VDDI VSS cparasitic c=10f
-.ends madtrim_loopbreak
 
 * Supply, pins and load, code 31
 vsup sup 0 {vdd}
@@ -38,7 +16,7 @@ rt3 logic t3 1k
 rt4 logic t4 1k
 rt5 0 t5 1k
 rpd 0 pd 1k
-xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 d1 d1f d2 d2m madtrim_loopbreak
+xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 d1 d1f d2 d2m d3 d3f madtrim_loopbreak
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 
 * Probes: each voltage source runs from the returning side to the forward side, and each
@@ -47,16 +25,18 @@ vprobe1 d1f d1 dc 0 ac 0
 iprobe1 0 d1 dc 0 ac 0
 vprobe2 d2m d2 dc 0 ac 0
 iprobe2 0 d2 dc 0 ac 0
+vprobe3 d3f d3 dc 0 ac 0
+iprobe3 0 d3 dc 0 ac 0
 
 .control
-save v(d1) v(d1f) v(d2) v(d2m) i(vprobe1) i(vprobe2) @n.xdut.xpair.xn1a.nsg13_lv_nmos[ids]
+save v(d1) v(d1f) v(d2) v(d2m) v(d3) v(d3f) i(vprobe1) i(vprobe2) i(vprobe3) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
 set alive = 1
 
 * Every ac run solves its own operating point, and a solve can land on the low-current
 * point where an earlier one found the live point, so the core current is checked after
 * every run. Nodesets made the repeated solves worse.
 op
-let n1_na = @n.xdut.xpair.xn1a.nsg13_lv_nmos[ids]*1e9
+let n1_na = @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]*1e9
 echo "n1_na = $&n1_na"
 if n1_na < 0.5
   set alive = 0
@@ -66,7 +46,7 @@ end
 alter @vprobe1[acmag] = 1
 ac dec 20 1m 100meg
 let tv = -v(d1)/v(d1f)
-let n1_na = real(@n.xdut.xpair.xn1a.nsg13_lv_nmos[ids][0])*1e9
+let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
 if n1_na < 0.5
   set alive = 0
 end
@@ -75,7 +55,7 @@ end
 alter @vprobe1[acmag] = 0
 alter @iprobe1[acmag] = 1
 ac dec 20 1m 100meg
-let n1_na = real(@n.xdut.xpair.xn1a.nsg13_lv_nmos[ids][0])*1e9
+let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
 if n1_na < 0.5
   set alive = 0
 end
@@ -115,14 +95,14 @@ end
 alter @vprobe2[acmag] = 1
 ac lin 1 1m 1m
 let tv2 = -v(d2)/v(d2m)
-let n1_na = real(@n.xdut.xpair.xn1a.nsg13_lv_nmos[ids])*1e9
+let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids])*1e9
 if n1_na < 0.5
   set alive = 0
 end
 alter @vprobe2[acmag] = 0
 alter @iprobe2[acmag] = 1
 ac lin 1 1m 1m
-let n1_na = real(@n.xdut.xpair.xn1a.nsg13_lv_nmos[ids])*1e9
+let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids])*1e9
 if n1_na < 0.5
   set alive = 0
 end
@@ -136,6 +116,46 @@ if $alive = 1
 else
   echo "core current lost in an ac operating point"
   echo "return_ratio = 10"
+end
+alter @iprobe2[acmag] = 0
+
+* N3 follower loop, voltage then current injection
+alter @vprobe3[acmag] = 1
+ac dec 20 1m 100meg
+let tv3 = -v(d3)/v(d3f)
+let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
+if n1_na < 0.5
+  set alive = 0
+end
+alter @vprobe3[acmag] = 0
+alter @iprobe3[acmag] = 1
+ac dec 20 1m 100meg
+let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
+if n1_na < 0.5
+  set alive = 0
+end
+alter @iprobe3[acmag] = 0
+let ti3 = (1 + i(vprobe3))/(-i(vprobe3))
+let t3 = (ac5.tv3*ti3 - 1)/(ac5.tv3 + ti3 + 2)
+let tmag3 = mag(t3)
+let tph3 = 180/pi*cph(t3)
+let tph3 = tph3 - 360*floor((tph3[0] + 180)/360)
+let ugf3 = -1
+let phu3 = -180
+meas ac ugf3 when tmag3=1 fall=1
+meas ac phu3 find tph3 at=ugf3
+let pm3 = 180 + phu3
+echo "ugf3_hz = $&ugf3"
+if $alive = 1
+  if ugf3 > 0
+    echo "pm3_deg = $&pm3"
+  else
+    echo "no unity-gain crossing of the N3 follower loop"
+    echo "pm3_deg = 0"
+  end
+else
+  echo "core current lost in an ac operating point"
+  echo "pm3_deg = 0"
 end
 .endc
 

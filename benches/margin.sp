@@ -18,7 +18,7 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 .control
 save all
 op
-let icore = @n.xdut.xpair.xn1a.nsg13_lv_nmos[ids]
+let icore = @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
 echo "icore $&icore"
 * One line a device: V_DS and the model's V_DSsat, both as magnitudes. N1 and N2 are
 * stacks of two, so their V_DS is taken across the stack.
@@ -26,6 +26,9 @@ let vds = v(xdut.d1)
 echo "device n1 pair $&vds 0"
 let vds = v(xdut.d2) - v(xdut.x)
 echo "device n2 pair $&vds 0"
+* N3 is a stack of two, with its drain lifted above its gate to D3
+let vds = v(xdut.d3) - v(xdut.x)
+echo "device n3 n3 $&vds 0"
 let vds = abs(@n.xdut.xmirror.xnc2.nsg13_lv_nmos[vds])
 let vdss = abs(@n.xdut.xmirror.xnc2.nsg13_lv_nmos[vdss])
 echo "device nc2 cascode $&vds $&vdss"

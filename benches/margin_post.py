@@ -6,16 +6,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from madtrim.measure import MeasureError, vds_margins  # noqa: E402
+from madtrim.measure import MeasureError, run_log, vds_margins  # noqa: E402
 
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     temp = float(os.environ["SIGNOFF_TEMP"])
     try:
-        text = (run_dir / "run.log").read_text()
-        margins = vds_margins(text, temp)
-    except (OSError, MeasureError) as error:
+        margins = vds_margins(run_log(run_dir), temp)
+    except MeasureError as error:
         raise SystemExit(f"margin: {error}")
     for name, value in margins.items():
         print(f"{name}_mv = {value:.2f}")

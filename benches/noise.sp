@@ -9,11 +9,11 @@ rl 0 l 1k
 xdut vdd 0 vref pd h h h h h l madtrim
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 
-.nodeset v(xdut.g)=0.1 v(xdut.gs)=0.23 v(xdut.d1)=0.4
+.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44
 
 .control
 op
-let icore = @n.xdut.xpair.xn1a.nsg13_lv_nmos[ids]
+let icore = @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
 if icore < 0.5e-9 | icore > 50e-9
   echo "noise: core current $&icore A at the operating point, not the reference's own"
   quit 1

@@ -22,6 +22,10 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(vref) i(vsup)
+
+* Tighter absolute tolerances suit nanoamp branches; without them ngspice stops on the
+* ramp at ss, 0 C with a timestep too small
+option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 tran 0.2u 12m
 
 * Idle current over the last 0.3 ms before PD, power-down current over the last millisecond

@@ -18,9 +18,9 @@ xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 
 .control
-save v(vref) @n.xdut.xpair.xn1a.nsg13_lv_nmos[ids]
+save v(vref) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
 op
-echo "dc $&v(vref) $&@n.xdut.xpair.xn1a.nsg13_lv_nmos[ids]"
+echo "dc $&v(vref) $&@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]"
 
 * A fresh start after the DC point, so that the transient carries nothing from its solve
 reset

@@ -19,14 +19,16 @@ xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 
 .control
-save v(vref) @n.xdut.xpair.xn1a.nsg13_lv_nmos[ids]
+save v(vref) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
 op
-echo "dc $&v(vref) $&@n.xdut.xpair.xn1a.nsg13_lv_nmos[ids]"
+echo "dc $&v(vref) $&@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]"
 
 * A fresh start after the DC point, so that the transient carries nothing from its solve
 reset
 
-* The 0.2 us step keeps ngspice through the ramp at slow_cold
+* The 0.2 us step and tighter absolute tolerances keep ngspice through the ramp at slow_cold.
+* They are set after the DC point, as in the wake bench.
+option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 tran 0.2u 1m
 wrdata ramp.txt v(vref)
 echo "case ramp ramp.txt 0"

@@ -73,51 +73,88 @@ xclr63 vrefr63 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(vref0) v(vrefr0) v(vref31) v(vrefr31) v(vref63) v(vrefr63)
-+ @n.xdut0.xpair.xn1a.nsg13_lv_nmos[ids] @n.xref0.xpair.xn1a.nsg13_lv_nmos[ids]
-+ @n.xdut31.xpair.xn1a.nsg13_lv_nmos[ids] @n.xref31.xpair.xn1a.nsg13_lv_nmos[ids]
-+ @n.xdut63.xpair.xn1a.nsg13_lv_nmos[ids] @n.xref63.xpair.xn1a.nsg13_lv_nmos[ids]
-+ @n.xdut31.xload.xs0a.nsg13_lv_nmos[ids] @n.xdut31.xload.xs1a.nsg13_lv_nmos[ids] @n.xdut31.xload.xs2.nsg13_lv_nmos[ids] @n.xdut31.xload.xs3.nsg13_lv_nmos[ids]
-+ @n.xdut31.xload.xs4.nsg13_lv_nmos[ids] @n.xdut63.xload.xs0a.nsg13_lv_nmos[ids] @n.xdut63.xload.xs1a.nsg13_lv_nmos[ids] @n.xdut63.xload.xs2.nsg13_lv_nmos[ids]
-+ @n.xdut63.xload.xs3.nsg13_lv_nmos[ids] @n.xdut63.xload.xs4.nsg13_lv_nmos[ids] @n.xdut63.xload.xs5.nsg13_lv_nmos[ids] v(xdut31.xload.t0)
-+ v(xdut31.xload.t1) v(xdut31.xload.t2) v(xdut31.xload.t3) v(xdut31.xload.t4)
-+ v(xdut31.xload.t5) v(xdut63.xload.t0) v(xdut63.xload.t1) v(xdut63.xload.t2)
-+ v(xdut63.xload.t3) v(xdut63.xload.t4) v(xdut63.xload.t5)
++ @n.xdut0.xmirror.xp2.nsg13_lv_pmos[ids] @n.xref0.xmirror.xp2.nsg13_lv_pmos[ids]
++ @n.xdut31.xmirror.xp2.nsg13_lv_pmos[ids] @n.xref31.xmirror.xp2.nsg13_lv_pmos[ids]
++ @n.xdut63.xmirror.xp2.nsg13_lv_pmos[ids] @n.xref63.xmirror.xp2.nsg13_lv_pmos[ids]
++ @n.xdut31.xmirror.xpc4a.nsg13_lv_pmos[ids] @n.xdut31.xmirror.xpc4b.nsg13_lv_pmos[ids] @n.xdut31.xmirror.xpc4c.nsg13_lv_pmos[ids] @n.xdut31.xmirror.xpc4d.nsg13_lv_pmos[ids]
++ @n.xdut63.xmirror.xpc4a.nsg13_lv_pmos[ids] @n.xdut63.xmirror.xpc4b.nsg13_lv_pmos[ids] @n.xdut63.xmirror.xpc4c.nsg13_lv_pmos[ids] @n.xdut63.xmirror.xpc4d.nsg13_lv_pmos[ids]
++ v(vref63) v(vrefr63) v(xdut31.xload.t0) v(xdut31.xload.t1) v(xdut31.xload.t2) v(xdut31.xload.t3) v(xdut31.xload.t4) v(xdut31.xload.t5) v(xdut63.xload.t0) v(xdut63.xload.t1) v(xdut63.xload.t2) v(xdut63.xload.t3) v(xdut63.xload.t4) v(xdut63.xload.t5) v(xref31.xload.t0) v(xref31.xload.t1) v(xref31.xload.t2) v(xref31.xload.t3) v(xref31.xload.t4) v(xref31.xload.t5) v(xref63.xload.t0) v(xref63.xload.t1) v(xref63.xload.t2) v(xref63.xload.t3) v(xref63.xload.t4) v(xref63.xload.t5)
 op
 
-* Code 31 on-resistances
-let ron = (v(xdut31.xload.t1) - v(xdut31.xload.t0))/@n.xdut31.xload.xs0a.nsg13_lv_nmos[ids]
-alter @r.xref31.xload.rshort0[resistance] = ron
-let ron = (v(xdut31.xload.t2) - v(xdut31.xload.t1))/@n.xdut31.xload.xs1a.nsg13_lv_nmos[ids]
-alter @r.xref31.xload.rshort1[resistance] = ron
-let ron = (v(xdut31.xload.t3) - v(xdut31.xload.t2))/@n.xdut31.xload.xs2.nsg13_lv_nmos[ids]
-alter @r.xref31.xload.rshort2[resistance] = ron
-let ron = (v(xdut31.xload.t4) - v(xdut31.xload.t3))/@n.xdut31.xload.xs3.nsg13_lv_nmos[ids]
-alter @r.xref31.xload.rshort3[resistance] = ron
-let ron = (v(xdut31.xload.t5) - v(xdut31.xload.t4))/@n.xdut31.xload.xs4.nsg13_lv_nmos[ids]
-alter @r.xref31.xload.rshort4[resistance] = ron
-
-* Code 63 on-resistances
-let ron = (v(xdut63.xload.t1) - v(xdut63.xload.t0))/@n.xdut63.xload.xs0a.nsg13_lv_nmos[ids]
-alter @r.xref63.xload.rshort0[resistance] = ron
-let ron = (v(xdut63.xload.t2) - v(xdut63.xload.t1))/@n.xdut63.xload.xs1a.nsg13_lv_nmos[ids]
-alter @r.xref63.xload.rshort1[resistance] = ron
-let ron = (v(xdut63.xload.t3) - v(xdut63.xload.t2))/@n.xdut63.xload.xs2.nsg13_lv_nmos[ids]
-alter @r.xref63.xload.rshort2[resistance] = ron
-let ron = (v(xdut63.xload.t4) - v(xdut63.xload.t3))/@n.xdut63.xload.xs3.nsg13_lv_nmos[ids]
-alter @r.xref63.xload.rshort3[resistance] = ron
-let ron = (v(xdut63.xload.t5) - v(xdut63.xload.t4))/@n.xdut63.xload.xs4.nsg13_lv_nmos[ids]
-alter @r.xref63.xload.rshort4[resistance] = ron
-let ron = (v(vref63) - v(xdut63.xload.t5))/@n.xdut63.xload.xs5.nsg13_lv_nmos[ids]
-alter @r.xref63.xload.rshort5[resistance] = ron
+* The extracted load has no device names to probe, so each on-resistance starts from the
+* load current, which the four output cascodes carry. The share that bypasses a set switch
+* through its segment is then taken out by matching the drop across each reference resistor
+* to the drop across its switch.
+let iload31 = @n.xdut31.xmirror.xpc4a.nsg13_lv_pmos[ids] + @n.xdut31.xmirror.xpc4b.nsg13_lv_pmos[ids] + @n.xdut31.xmirror.xpc4c.nsg13_lv_pmos[ids] + @n.xdut31.xmirror.xpc4d.nsg13_lv_pmos[ids]
+let drop31_0 = v(xdut31.xload.t1) - v(xdut31.xload.t0)
+let ron31_0 = drop31_0/iload31
+alter @r.xref31.xload.rshort0[resistance] = ron31_0
+let drop31_1 = v(xdut31.xload.t2) - v(xdut31.xload.t1)
+let ron31_1 = drop31_1/iload31
+alter @r.xref31.xload.rshort1[resistance] = ron31_1
+let drop31_2 = v(xdut31.xload.t3) - v(xdut31.xload.t2)
+let ron31_2 = drop31_2/iload31
+alter @r.xref31.xload.rshort2[resistance] = ron31_2
+let drop31_3 = v(xdut31.xload.t4) - v(xdut31.xload.t3)
+let ron31_3 = drop31_3/iload31
+alter @r.xref31.xload.rshort3[resistance] = ron31_3
+let drop31_4 = v(xdut31.xload.t5) - v(xdut31.xload.t4)
+let ron31_4 = drop31_4/iload31
+alter @r.xref31.xload.rshort4[resistance] = ron31_4
+let iload63 = @n.xdut63.xmirror.xpc4a.nsg13_lv_pmos[ids] + @n.xdut63.xmirror.xpc4b.nsg13_lv_pmos[ids] + @n.xdut63.xmirror.xpc4c.nsg13_lv_pmos[ids] + @n.xdut63.xmirror.xpc4d.nsg13_lv_pmos[ids]
+let drop63_0 = v(xdut63.xload.t1) - v(xdut63.xload.t0)
+let ron63_0 = drop63_0/iload63
+alter @r.xref63.xload.rshort0[resistance] = ron63_0
+let drop63_1 = v(xdut63.xload.t2) - v(xdut63.xload.t1)
+let ron63_1 = drop63_1/iload63
+alter @r.xref63.xload.rshort1[resistance] = ron63_1
+let drop63_2 = v(xdut63.xload.t3) - v(xdut63.xload.t2)
+let ron63_2 = drop63_2/iload63
+alter @r.xref63.xload.rshort2[resistance] = ron63_2
+let drop63_3 = v(xdut63.xload.t4) - v(xdut63.xload.t3)
+let ron63_3 = drop63_3/iload63
+alter @r.xref63.xload.rshort3[resistance] = ron63_3
+let drop63_4 = v(xdut63.xload.t5) - v(xdut63.xload.t4)
+let ron63_4 = drop63_4/iload63
+alter @r.xref63.xload.rshort4[resistance] = ron63_4
+let drop63_5 = v(vref63) - v(xdut63.xload.t5)
+let ron63_5 = drop63_5/iload63
+alter @r.xref63.xload.rshort5[resistance] = ron63_5
 op
+
+* One correction pass. The drops across the switches are those of the first solve (op1).
+let ron31_0 = @r.xref31.xload.rshort0[resistance]*op1.drop31_0/(v(xref31.xload.t1) - v(xref31.xload.t0))
+alter @r.xref31.xload.rshort0[resistance] = ron31_0
+let ron31_1 = @r.xref31.xload.rshort1[resistance]*op1.drop31_1/(v(xref31.xload.t2) - v(xref31.xload.t1))
+alter @r.xref31.xload.rshort1[resistance] = ron31_1
+let ron31_2 = @r.xref31.xload.rshort2[resistance]*op1.drop31_2/(v(xref31.xload.t3) - v(xref31.xload.t2))
+alter @r.xref31.xload.rshort2[resistance] = ron31_2
+let ron31_3 = @r.xref31.xload.rshort3[resistance]*op1.drop31_3/(v(xref31.xload.t4) - v(xref31.xload.t3))
+alter @r.xref31.xload.rshort3[resistance] = ron31_3
+let ron31_4 = @r.xref31.xload.rshort4[resistance]*op1.drop31_4/(v(xref31.xload.t5) - v(xref31.xload.t4))
+alter @r.xref31.xload.rshort4[resistance] = ron31_4
+let ron63_0 = @r.xref63.xload.rshort0[resistance]*op1.drop63_0/(v(xref63.xload.t1) - v(xref63.xload.t0))
+alter @r.xref63.xload.rshort0[resistance] = ron63_0
+let ron63_1 = @r.xref63.xload.rshort1[resistance]*op1.drop63_1/(v(xref63.xload.t2) - v(xref63.xload.t1))
+alter @r.xref63.xload.rshort1[resistance] = ron63_1
+let ron63_2 = @r.xref63.xload.rshort2[resistance]*op1.drop63_2/(v(xref63.xload.t3) - v(xref63.xload.t2))
+alter @r.xref63.xload.rshort2[resistance] = ron63_2
+let ron63_3 = @r.xref63.xload.rshort3[resistance]*op1.drop63_3/(v(xref63.xload.t4) - v(xref63.xload.t3))
+alter @r.xref63.xload.rshort3[resistance] = ron63_3
+let ron63_4 = @r.xref63.xload.rshort4[resistance]*op1.drop63_4/(v(xref63.xload.t5) - v(xref63.xload.t4))
+alter @r.xref63.xload.rshort4[resistance] = ron63_4
+let ron63_5 = @r.xref63.xload.rshort5[resistance]*op1.drop63_5/(v(vrefr63) - v(xref63.xload.t5))
+alter @r.xref63.xload.rshort5[resistance] = ron63_5
+op
+
 
 * Core current in all six
-let n1_na = 1e9*@n.xdut0.xpair.xn1a.nsg13_lv_nmos[ids]
-let n1_na = (n1_na + 1e9*@n.xref0.xpair.xn1a.nsg13_lv_nmos[ids] - abs(n1_na - 1e9*@n.xref0.xpair.xn1a.nsg13_lv_nmos[ids]))/2
-let n1_na = (n1_na + 1e9*@n.xdut31.xpair.xn1a.nsg13_lv_nmos[ids] - abs(n1_na - 1e9*@n.xdut31.xpair.xn1a.nsg13_lv_nmos[ids]))/2
-let n1_na = (n1_na + 1e9*@n.xref31.xpair.xn1a.nsg13_lv_nmos[ids] - abs(n1_na - 1e9*@n.xref31.xpair.xn1a.nsg13_lv_nmos[ids]))/2
-let n1_na = (n1_na + 1e9*@n.xdut63.xpair.xn1a.nsg13_lv_nmos[ids] - abs(n1_na - 1e9*@n.xdut63.xpair.xn1a.nsg13_lv_nmos[ids]))/2
-let n1_na = (n1_na + 1e9*@n.xref63.xpair.xn1a.nsg13_lv_nmos[ids] - abs(n1_na - 1e9*@n.xref63.xpair.xn1a.nsg13_lv_nmos[ids]))/2
+let n1_na = 1e9*@n.xdut0.xmirror.xp2.nsg13_lv_pmos[ids]
+let n1_na = (n1_na + 1e9*@n.xref0.xmirror.xp2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xref0.xmirror.xp2.nsg13_lv_pmos[ids]))/2
+let n1_na = (n1_na + 1e9*@n.xdut31.xmirror.xp2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xdut31.xmirror.xp2.nsg13_lv_pmos[ids]))/2
+let n1_na = (n1_na + 1e9*@n.xref31.xmirror.xp2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xref31.xmirror.xp2.nsg13_lv_pmos[ids]))/2
+let n1_na = (n1_na + 1e9*@n.xdut63.xmirror.xp2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xdut63.xmirror.xp2.nsg13_lv_pmos[ids]))/2
+let n1_na = (n1_na + 1e9*@n.xref63.xmirror.xp2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xref63.xmirror.xp2.nsg13_lv_pmos[ids]))/2
 echo "n1_min_na = $&n1_na"
 
 * Lowest VREF of all six

@@ -74,7 +74,7 @@ def reference_top(lines, code):
     return out
 
 
-def main():
+def text():
     load = subckt(LOAD.read_text(), "madtrim_load")
     top = subckt(TOP.read_text(), "madtrim")
     lines = [
@@ -87,7 +87,11 @@ def main():
         lines += reference_load(load, code)
         lines.append("")
         lines += reference_top(top, code)
-    OUTPUT.write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    OUTPUT.write_text(text())
 
 
 if __name__ == "__main__":

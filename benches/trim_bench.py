@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from madtrim.sweep import parse_sweep  # noqa: E402
+from madtrim.measure import MeasureError, check_operating_point  # noqa: E402
+from madtrim.sweep import noisy_readings, parse_noise, parse_sweep  # noqa: E402
 from madtrim.trim import N_CODES, TrimError, box_tc_ppm, choose_code  # noqa: E402
 
 MID_CODE = 31
@@ -29,10 +30,10 @@ xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 
 * Start the first point near the working point, not on the dead one
-.nodeset v(xdut.g)=0.1 v(xdut.gs)=0.23 v(xdut.d1)=0.4 v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}
+.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44 v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}
 
 .control
-save v(vref) @n.xdut.xpair.xn1a.nsg13_lv_nmos[ids]
+save v(vref) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
 {sweeps}
 .endc
 .end
@@ -40,6 +41,34 @@ save v(vref) @n.xdut.xpair.xn1a.nsg13_lv_nmos[ids]
 
 # The code is set with alter on the pin sources, so the mismatch draw of the sample is kept
 SWEEP = """alter vpin{bit} dc = {level}"""
+
+# Output noise at code 31 from 0.1 to 10 Hz, the band of a reading averaged over 100 ms
+NOISE_DECK = """Madtrim trim reading noise
+.include {header}
+.include {netlist}
+.include {top}
+
+vsup sup 0 {vdd} ac 0
+rsup sup vdd 10
+rpd 0 pd 1k
+rh vdd h 1k
+rl 0 l 1k
+xdut vdd 0 vref pd h h h h h l madtrim
+xcl vref 0 cap_cmim w=36.5u l=36.5u
+
+* Same start as the sweep deck
+.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44 v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}
+
+.control
+op
+let icore = @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
+echo "readnoise icore $&icore"
+noise v(vref) vsup dec 20 0.1 10
+setplot noise2
+echo "readnoise vn $&onoise_total"
+.endc
+.end
+"""
 
 
 def trim_sources():
@@ -50,20 +79,58 @@ def trim_sources():
     return "\n".join(lines)
 
 
+def descending(code):
+    """Odd codes sweep from hot to cold, so every sweep starts next to where the last one ended."""
+    return code % 2 == 1
+
+
 def sweeps(vdd, temp_min, temp_max):
     lines = []
     for code in range(N_CODES):
         for bit in range(6):
             level = vdd if code >> bit & 1 else 0
             lines.append(SWEEP.format(bit=bit, level=level))
-        lines.append(f"dc temp {temp_min:g} {temp_max:g} {TEMP_STEP:g}")
+        if descending(code):
+            lines.append(f"dc temp {temp_max:g} {temp_min:g} {-TEMP_STEP:g}")
+        else:
+            lines.append(f"dc temp {temp_min:g} {temp_max:g} {TEMP_STEP:g}")
         lines.append(f'echo "vref {code} $&v(vref)"')
-        lines.append(f'echo "icore {code} $&@n.xdut.xpair.xn1a.nsg13_lv_nmos[ids]"')
+        lines.append(f'echo "icore {code} $&@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]"')
     return "\n".join(lines)
+
+
+def ascending_output(text):
+    """The sweep's printout with every descending sweep's values put in rising temperature."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.strip().strip('"').split()
+        if fields[:1] in (["vref"], ["icore"]) and len(fields) > 2 and fields[1].isdigit() \
+                and descending(int(fields[1])):
+            line = " ".join(fields[:2] + fields[:1:-1])
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def run_deck(run_dir, name, deck):
+    """Run one deck in the run folder; return its output, refusing a failed run or operating point."""
+    (run_dir / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SystemExit(f"trim: ngspice exited with {result.returncode}, see {name}.log")
+    try:
+        check_operating_point(log)
+    except MeasureError as error:
+        raise SystemExit(f"trim: {name}.log: {error}")
+    return result.stdout
 
 
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    seed = os.environ["SIGNOFF_SEED"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp_min = float(os.environ["SIGNOFF_TEMP_MIN"])
     temp_max = float(os.environ["SIGNOFF_TEMP_MAX"])
@@ -71,23 +138,25 @@ def main():
     temps = [temp_min + TEMP_STEP * index for index in range(steps + 1)]
     if temps[-1] != temp_max:
         raise SystemExit(f"trim: {temp_min:g} to {temp_max:g} C is not a whole number of steps")
+    includes = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                    top=ROOT / "spice" / "madtrim.spice", vdd=vdd, vbp=vdd - 0.31, vbpc=vdd - 0.65)
 
-    deck = DECK.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        top=ROOT / "spice" / "madtrim.spice", vdd=vdd, vbp=vdd - 0.31, vbpc=vdd - 0.65,
-        trim_sources=trim_sources(), sweeps=sweeps(vdd, temp_min, temp_max))
-    (run_dir / "trim.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run_dir,
-                            capture_output=True, text=True)
-    (run_dir / "trim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"trim: ngspice exited with {result.returncode}, see trim.log")
-
+    # Reading noise at this corner and sample
+    noise_out = run_deck(run_dir, "noise", NOISE_DECK.format(**includes))
     try:
-        vrefs = parse_sweep(result.stdout, temps)
-        cold = {code: vrefs[code][0] for code in range(N_CODES)}
-        hot = {code: vrefs[code][-1] for code in range(N_CODES)}
-        chosen = choose_code(cold, hot, temps[0], temps[-1])
+        reading_noise = parse_noise(noise_out)
+    except TrimError as error:
+        raise SystemExit(f"trim: {error}")
+
+    # Code by temperature sweep
+    sweep_out = run_deck(run_dir, "trim", DECK.format(
+        **includes, trim_sources=trim_sources(), sweeps=sweeps(vdd, temp_min, temp_max)))
+
+    # Trim on noisy readings, box TC on the noiseless sweep
+    try:
+        vrefs = parse_sweep(ascending_output(sweep_out), temps)
+        cold, hot = noisy_readings(vrefs, reading_noise, corner, seed)
+        chosen = choose_code(cold, hot, temps[0], temps[-1], reading_noise)
         tc = box_tc_ppm(temps, vrefs[chosen.code])
         tc_pretrim = box_tc_ppm(temps, vrefs[MID_CODE])
     except TrimError as error:
@@ -99,6 +168,10 @@ def main():
     print(f"tc_met = {1 if tc <= TC_LIMIT else 0}")
     print(f"tc_pretrim_ppm = {tc_pretrim:.4f}")
     print(f"vref_v = {sum(trimmed) / len(trimmed):.6f}")
+    print(f"reading_noise_uv = {reading_noise * 1e6:.2f}")
+    if chosen.crossing is not None:
+        print(f"crossing = {chosen.crossing:.3f}")
+    print(f"clamped = {int(chosen.clamped)}")
 
 
 if __name__ == "__main__":

@@ -32,20 +32,19 @@ xclp vrefp 0 cap_cmim w=36.5u l=36.5u
 * gates, the cascode gate (clamped to VDDI) and the output all sit at ground. The initial solve of
 * every transient holds these nodes (no uic), so xpulse still starts from its operating point.
 .ic v(xlong.vddi)=0 v(xlong.vbp)=0 v(xlong.vbpc)=0 v(xlong.g)=0 v(xlong.gs)=0
-.ic v(xlong.d1)=0 v(xlong.d2)=0 v(xlong.x)=0 v(vrefl)=0
+.ic v(xlong.d1)=0 v(xlong.d2)=0 v(xlong.d3)=0 v(xlong.x)=0 v(vrefl)=0
 
-.csparam supply={vdd}
+.nodeset v(xpulse.g)=0.13 v(xpulse.gs)=0.23 v(xpulse.d1)=0.39 v(xpulse.d3)=0.44
 
 .control
-save v(vrefl) v(vrefp) @n.xpulse.xpair.xn1a.nsg13_lv_nmos[ids]
+save v(vrefl) v(vrefp) @n.xpulse.xmirror.xp2.nsg13_lv_pmos[ids]
 
-* DC point of the running reference, the value every case must settle to. It is the top of a
-* supply sweep from zero, because a plain operating point of this deck solves to a second,
-* 13 nA state at slow_cold.
-dc vsupp 0 $&supply 0.01
-let last = length(v(vrefp)) - 1
-let vref_dc = v(vrefp)[last]
-let icore_dc = @n.xpulse.xpair.xn1a.nsg13_lv_nmos[ids][last]
+* DC point of the running reference, the value every case must settle to. The nodeset starts
+* it near the working point; a solve that falls back to a transient operating point fails
+* in the post.
+op
+let vref_dc = v(vrefp)
+let icore_dc = @n.xpulse.xmirror.xp2.nsg13_lv_pmos[ids]
 echo "dc $&vref_dc $&icore_dc"
 
 * A fresh start after the DC point, so that the transient carries nothing from its solve

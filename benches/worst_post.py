@@ -7,15 +7,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from madtrim.measure import MeasureError, worst  # noqa: E402
+from madtrim.measure import MeasureError, run_log, worst  # noqa: E402
 
 
 def main():
     target, names = sys.argv[1], sys.argv[2:]
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        text = (run_dir / "run.log").read_text()
-    except OSError as error:
+        text = run_log(run_dir)
+    except MeasureError as error:
         raise SystemExit(f"worst: {error}")
     values = []
     for name in names:

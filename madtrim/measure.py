@@ -1,5 +1,6 @@
 """Figures of the benches, computed from the vectors that the decks write."""
 import math
+from pathlib import Path
 
 
 # Normal I_C is 2 to 10 nA. Below the floor the loop sits at its dead point; above the
@@ -10,6 +11,28 @@ MAX_CORE_CURRENT = 50e-9
 
 class MeasureError(ValueError):
     """Raised when a bench's data cannot give the figure."""
+
+
+# ngspice prints this when gmin and source stepping fail and it hands back the end of a
+# short transient as the operating point, which balances nothing
+TRANSIENT_OP = "Transient op started"
+
+
+def check_operating_point(text):
+    """Refuses the log of a run whose operating point fell back to a transient one."""
+    if TRANSIENT_OP in text:
+        raise MeasureError("an operating point failed and ngspice fell back to a transient one")
+
+
+def run_log(folder):
+    """The text of run.log in a run's folder, refused when an operating point of the run failed."""
+    path = Path(folder) / "run.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
+    check_operating_point(text)
+    return text
 
 
 def read_wrdata(path, columns):
@@ -121,12 +144,14 @@ def worst(values):
 BOLTZMANN_OVER_Q = 8.617333e-5
 PAIR_EXTRA = 0.05
 CASCODE_EXTRA = 0.05
+SELF_CASCODE_THERMALS = 6
 
 
 def vds_margins(text, temp_c, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURRENT):
     """V_DS margins in mV from 'device NAME ROLE VDS VDSSAT' lines and an 'icore I' line.
 
-    A pair device needs 4 U_T + 50 mV; a cascoded device needs its model V_DSsat + 50 mV.
+    A pair device needs 4 U_T + 50 mV, the saturated half of the self-cascode (role n3) 6 U_T,
+    and a cascoded device its model V_DSsat + 50 mV.
     """
     thermal = BOLTZMANN_OVER_Q * (temp_c + 273.15)
     current, margins = None, {}
@@ -135,11 +160,12 @@ def vds_margins(text, temp_c, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE
         if fields[:1] == ["icore"] and len(fields) == 2:
             current = _number(fields[1], line)
         elif fields[:1] == ["device"]:
-            if len(fields) != 5 or fields[2] not in ("pair", "cascode"):
+            if len(fields) != 5 or fields[2] not in ("pair", "n3", "cascode"):
                 raise MeasureError(f"unreadable device line: {line!r}")
             name, role = fields[1], fields[2]
             vds, vdsat = _number(fields[3], line), _number(fields[4], line)
-            need = 4 * thermal + PAIR_EXTRA if role == "pair" else vdsat + CASCODE_EXTRA
+            need = {"pair": 4 * thermal + PAIR_EXTRA, "n3": SELF_CASCODE_THERMALS * thermal,
+                    "cascode": vdsat + CASCODE_EXTRA}[role]
             if name in margins:
                 raise MeasureError(f"device {name} appears twice")
             margins[name] = 1000 * (vds - need)
@@ -171,13 +197,7 @@ def _number(field, line):
 SETTLE_BAND = 1e-3
 
 
-def settling(text, read, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURRENT):
-    """Settling times in seconds of the cases a transient deck lists.
-
-    The deck prints 'dc VREF ICORE' for the DC point at the same corner and code, and one
-    'case NAME FILE START' line per transient, FILE holding time and VREF as wrdata writes
-    them. `read` opens a FILE. A case that never settles into the band is None.
-    """
+def _settle_cases(text, min_current, max_current):
     final, cases = None, []
     for line in text.splitlines():
         fields = line.strip().strip('"').split()
@@ -194,8 +214,105 @@ def settling(text, read, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURR
         raise MeasureError("no dc line")
     if not cases:
         raise MeasureError("no case lines")
+    return final, cases
+
+
+def settling(text, read, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURRENT):
+    """Settling times in seconds of the cases a transient deck lists.
+
+    The deck prints 'dc VREF ICORE' for the DC point at the same corner and code, and one
+    'case NAME FILE START' line per transient, FILE holding time and VREF as wrdata writes
+    them. `read` opens a FILE. A case that never settles into the band is None.
+    """
+    final, cases = _settle_cases(text, min_current, max_current)
     results = {}
     for name, path, start in cases:
         time, (vref,) = read(path)
         results[name] = settle_time(time, vref, final, SETTLE_BAND, start)
     return final, results
+
+
+def release_peaks(text, read, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURRENT):
+    """Highest VREF from each case's start on, read from the same lines as settling."""
+    final, cases = _settle_cases(text, min_current, max_current)
+    peaks = {}
+    for name, path, start in cases:
+        time, (vref,) = read(path)
+        peaks[name] = peak_after(time, vref, start)[0]
+    return final, peaks
+
+
+def peak_after(time, value, start):
+    """Highest sample at or after `start`, and its time; the first one where several tie."""
+    _check_sweep(time, value)
+    after = [index for index, moment in enumerate(time) if moment >= start]
+    if not after:
+        raise MeasureError(f"the wave ends at {time[-1]:g} s, before {start:g} s")
+    top = max(after, key=lambda index: (value[index], -index))
+    return value[top], time[top]
+
+
+def overshoot(final, peaks):
+    """Highest peak above the DC value over the cases; negative when every case stays below it."""
+    peaks = list(peaks)
+    if not peaks or any(peak is None or not math.isfinite(peak) for peak in peaks):
+        raise MeasureError("a peak is missing")
+    return max(peaks) - final
+
+
+# Loop map. Above this forced current the self-biased loop has left weak inversion, and a
+# return near 1 there means a second solution is close.
+HIGH_CURRENT = 30e-9
+
+
+def loop_returns(forced, returned):
+    """Returned over forced current at each point of a map of the broken loop."""
+    if len(forced) != len(returned) or len(forced) < 2:
+        raise MeasureError("a loop map needs two or more points and equal lengths")
+    if not all(value is not None and math.isfinite(value) for value in (*forced, *returned)):
+        raise MeasureError("a current of the loop map is missing")
+    if any(value <= 0 for value in forced):
+        raise MeasureError("a forced current is not positive")
+    if any(b <= a for a, b in zip(forced, forced[1:])):
+        raise MeasureError("the forced current must rise strictly")
+    return [back / out for out, back in zip(forced, returned)]
+
+
+def crossings(values, level=1.0):
+    """How many times a sequence passes `level`; a value exactly on it counts as above."""
+    values = list(values)
+    if len(values) < 2 or not all(value is not None and math.isfinite(value) for value in values):
+        raise MeasureError("crossings need two or more values and none missing")
+    above = [value >= level for value in values]
+    return sum(a != b for a, b in zip(above, above[1:]))
+
+
+def log_interpolate(x, y, at):
+    """Interpolation of y(x) at `at`, linear in log x, inside the sweep only."""
+    if any(value <= 0 for value in x) or at <= 0:
+        raise MeasureError("a logarithmic sweep needs positive values")
+    return interpolate([math.log(value) for value in x], y, math.log(at))
+
+
+def closed_loop(text, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURRENT):
+    """N2 current of the closed reference from the deck's one 'closed IN2 IN1' line.
+
+    IN1, the N1 current, must be the working point's, or the map is read at the wrong place.
+    """
+    found = [line.strip().strip('"').split() for line in text.splitlines()]
+    found = [fields for fields in found if fields[:1] == ["closed"]]
+    if len(found) != 1:
+        raise MeasureError(f"expected one closed line, found {len(found)}")
+    if len(found[0]) != 3:
+        raise MeasureError(f"unreadable closed line: {' '.join(found[0])!r}")
+    line = " ".join(found[0])
+    n2, n1 = _number(found[0][1], line), _number(found[0][2], line)
+    _check_core_current(n1, min_current, max_current)
+    return n2
+
+
+def highest_from(x, y, floor):
+    """Highest y from x = floor to the end of the sweep, y at the floor itself interpolated."""
+    if not all(value is not None and math.isfinite(value) for value in y):
+        raise MeasureError("a value is missing")
+    return max([log_interpolate(x, y, floor)] + [value for place, value in zip(x, y) if place > floor])

@@ -14,6 +14,16 @@ V_MAX = 0.9          # above: output stuck near the supply
 MIN_CODE_SPAN = 1e-3  # V; less than this across all codes: trim has no effect
 HEADER = "temp_c,code,vref_v"
 
+# A tester reading averaged over 100 ms carries the reference's own noise from 0.1 to
+# 10 Hz, 212 uV rms at tt by .noise. Callers that know their own figure pass it in.
+READING_NOISE_V = 212e-6
+
+# Refuse a fit whose rms residual exceeds this many times the rms that reading noise
+# alone leaves on an end-point difference (sqrt(2) times the reading noise). With 61
+# degrees of freedom pure noise gives a ratio of 1.00 +- 0.09, and the quadratic's own
+# error on the transistor-level sweep at tt is about 70 uV, a quarter of the noise.
+MAX_RESIDUAL_RATIO = 2.0
+
 _INT_RE = re.compile(r"[+-]?\d+")
 _FLOAT_RE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
@@ -25,8 +35,11 @@ class TrimError(ValueError):
 @dataclass(frozen=True)
 class TrimResult:
     code: int
-    slope_v_per_c: float
-    slopes: tuple  # 64 signed slopes in V/C, indexed by code
+    slope_v_per_c: float   # measured slope of the chosen code
+    slopes: tuple          # 64 signed slopes in V/C, indexed by code
+    crossing: float        # zero of the fitted slope in codes, None if the fit never reaches zero
+    clamped: bool          # the crossing lies outside 0..63 and the code is an end of the range
+    residual_v: float      # rms residual of the end-point differences about the fit
 
 
 def _real(x, what):
@@ -68,22 +81,90 @@ def _check_table(table, name, temp):
     return values
 
 
-def choose_code(cold, hot, t_cold=0.0, t_hot=70.0):
-    """Return the TrimResult for the code with the smallest |slope|."""
+def _fit_quadratic(values):
+    """Least-squares quadratic through values[code]; returns (a, b, c) of a*x^2 + b*x + c, x = code - mid."""
+    n = len(values)
+    xs = [code - (n - 1) / 2 for code in range(n)]
+    mean_square = sum(x * x for x in xs) / n
+
+    # 1, x and x^2 - mean_square are orthogonal on a symmetric grid
+    quadratic = [x * x - mean_square for x in xs]
+    a0 = sum(values) / n
+    a1 = sum(x * v for x, v in zip(xs, values)) / sum(x * x for x in xs)
+    a2 = sum(q * v for q, v in zip(quadratic, values)) / sum(q * q for q in quadratic)
+    return a2, a1, a0 - a2 * mean_square
+
+
+def _branch_root(a, b, c, direction):
+    """Zero of a*x^2 + b*x + c where its derivative has the sign of `direction`, or None."""
+    if a == 0:
+        return -c / b
+    discriminant = b * b - 4 * a * c
+    if discriminant < 0:
+        return None
+
+    # Cancellation-free pair; rising is the root where the derivative is +sqrt(discriminant)
+    q = -(b + math.copysign(math.sqrt(discriminant), b)) / 2
+    if q == 0:
+        return 0.0
+    rising, falling = (c / q, q / a) if b >= 0 else (q / a, c / q)
+    return rising if direction > 0 else falling
+
+
+def choose_code(cold, hot, t_cold=0.0, t_hot=70.0, reading_noise_v=READING_NOISE_V):
+    """Return the TrimResult for the code nearest the zero of a quadratic fit of slope against code.
+
+    The fit goes through all 64 end-point differences. A quadratic follows the slope's
+    curvature over the range (a straight line leaves 0.5 mV rms of it at tt and moves
+    the zero by more than a code), and averaging over 64 codes cuts the reading noise.
+    """
     t_cold = _real(t_cold, "t_cold")
     t_hot = _real(t_hot, "t_hot")
     if not t_hot > t_cold:
         raise TrimError(
             f"t_hot ({t_hot:g} C) must be above t_cold ({t_cold:g} C)")
+    reading_noise_v = _real(reading_noise_v, "reading noise")
+    if not reading_noise_v > 0:
+        raise TrimError(f"reading noise {reading_noise_v:g} V must be positive")
     vc = _check_table(cold, "cold", t_cold)
     vh = _check_table(hot, "hot", t_hot)
     dt = t_hot - t_cold
-    slopes = tuple((h - c) / dt for c, h in zip(vc, vh))
-    best = 0
-    for code in range(1, N_CODES):
-        if abs(slopes[code]) < abs(slopes[best]):  # strict: lower code wins ties
-            best = code
-    return TrimResult(code=best, slope_v_per_c=slopes[best], slopes=slopes)
+    differences = [h - c for c, h in zip(vc, vh)]
+    slopes = tuple(d / dt for d in differences)
+
+    # Fit and its residuals
+    a, b, c = _fit_quadratic(differences)
+    mid = (N_CODES - 1) / 2
+    fitted = [a * (code - mid) ** 2 + b * (code - mid) + c for code in range(N_CODES)]
+    residual = math.sqrt(sum((d - f) ** 2 for d, f in zip(differences, fitted)) / (N_CODES - 3))
+    explained = math.sqrt(2) * reading_noise_v
+    if residual > MAX_RESIDUAL_RATIO * explained:
+        raise TrimError(
+            f"the fit of slope against code leaves {residual * 1e6:.4g} uV rms on the "
+            f"end-point differences, more than {MAX_RESIDUAL_RATIO:g} times the "
+            f"{explained * 1e6:.4g} uV that reading noise explains")
+
+    # The trim must move the slope, and one way over the whole range
+    if abs(fitted[-1] - fitted[0]) < MIN_CODE_SPAN:
+        raise TrimError(
+            f"the fitted end-point difference moves only {abs(fitted[-1] - fitted[0]) * 1e3:.4g} mV "
+            f"across all codes (< {MIN_CODE_SPAN * 1e3:g} mV): the trim has no effect on the slope")
+    rate_low, rate_high = 2 * a * -mid + b, 2 * a * mid + b
+    if rate_low * rate_high <= 0:
+        raise TrimError(
+            "the fitted slope turns back inside the code range, so the trim has no single zero")
+
+    # Nearest code to the zero, held to the range
+    root = _branch_root(a, b, c, rate_low)
+    crossing = None if root is None else root + mid
+    if crossing is not None and 0 <= crossing <= N_CODES - 1:
+        code = min(math.floor(crossing + 0.5), N_CODES - 1)
+        clamped = False
+    else:
+        code = 0 if abs(fitted[0]) < abs(fitted[-1]) else N_CODES - 1
+        clamped = True
+    return TrimResult(code=code, slope_v_per_c=slopes[code], slopes=slopes,
+                      crossing=crossing, clamped=clamped, residual_v=residual)
 
 
 def box_tc_ppm(temps, vrefs):
@@ -166,10 +247,11 @@ def main(argv=None):
     except TrimError as exc:
         print(f"trim: {exc}", file=sys.stderr)
         return 2
-    readings = list(cold.values()) + list(hot.values())
-    mean = sum(readings) / len(readings)
+    own = (cold[res.code] + hot[res.code]) / 2
     print(f"code = {res.code}")
-    print(f"slope_ppm_per_c = {res.slope_v_per_c / mean * 1e6:.6g}")
+    print(f"slope_ppm_per_c = {res.slope_v_per_c / own * 1e6:.6g}")
+    print(f"crossing = {'none' if res.crossing is None else f'{res.crossing:.3f}'}")
+    print(f"clamped = {int(res.clamped)}")
     return 0
 
 

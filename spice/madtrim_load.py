@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Writes spice/madtrim_load.spice, the trimmed load stack."""
+import sys
 from pathlib import Path
 
-UNIT = "w=0.5u l=1.2u"
-FIXED_UNITS = 40
+UNIT = "w=0.5u l=1.4u"
+FIXED_UNITS = 41
 SEGMENTS = [5, 4, 3, 2, 1, 0]   # bit order from VREF down, MSB next to VREF
 SWITCH = "w=0.15u l=0.13u"
 DOUBLE_SWITCH_BITS = {0, 1}     # low segments sit near ground, where one off switch leaks
@@ -16,7 +17,7 @@ def main():
         f"* A diode-connected stack of unit NMOS ({UNIT}): segments of 32, 16, 8, 4, 2 and 1 units",
         f"* from VREF down, then {FIXED_UNITS} fixed units to VSS. A set TRIM bit shorts its segment,",
         "* so the active length is (fixed + 63 - code) units. One unit moves the slope by about",
-        "* 12 ppm/C at tt. Switches are minimum size to keep on-state gate current small.",
+        "* 14 ppm/C at tt. Switches are minimum size to keep on-state gate current small.",
         ".subckt madtrim_load VREF VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5",
     ]
     top = "VREF"
@@ -45,7 +46,13 @@ def main():
         lines.append(f"xf{index} {node} VREF {below} VSS sg13_lv_nmos {UNIT}")
         node = below
     lines.append(".ends madtrim_load")
-    Path(__file__).with_suffix(".spice").write_text("\n".join(lines) + "\n")
+    output = Path(__file__).with_suffix(".spice")
+    text = "\n".join(lines) + "\n"
+    if "--check" in sys.argv[1:]:
+        if output.read_text() != text:
+            sys.exit(f"{output} is not what {Path(__file__).name} writes; run make load")
+        return
+    output.write_text(text)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 * Madtrim start-up: senses cascoded core current, kicks the mirror and pulls the cascode gate
-.subckt madtrim_startup VDD VDDI VSS PD VBP VBPC GS G
+.subckt madtrim_startup VDD VDDI VSS PD VBP VBPC GS G D3
 
 * Sense: a mirror unit through a cascode unit into SNS, against a quarter of a pair unit on G.
 * Current that has not passed a cascode never reaches SNS, so clamped cascodes read as dead.
@@ -19,11 +19,12 @@ xkc KICK SNS VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xkd KICK PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xckick KICK VSS cap_cmim w=7u l=7u
 
-* Kick: VBP into GS through two long devices, which turns the whole mirror on and lifts the
-* self-cascode. Returned to GS rather than VSS, so that off they sit at V_GS near -GS and leak
-* about 4 pA at ff, 70 C.
+* Kick: VBP into N3's drain D3 through two long devices, which turns the whole mirror on and,
+* through the N3 follower, lifts the self-cascode. A kick into GS itself overdrove N3, pulled
+* D3 and the N2 cascode gate down and let the core collapse after release. Off, the devices
+* sit at V_GS near -D3 (-0.3 to -0.56 V) and leak far below a picoamp.
 xkva VBP KICK KVM VSS sg13_lv_nmos w=0.15u l=2u
-xkvb KVM KICK GS VSS sg13_lv_nmos w=0.15u l=2u
+xkvb KVM KICK D3 VSS sg13_lv_nmos w=0.15u l=2u
 
 * Cascode pull, VBPC into GS the same way, minimum length, because a long NMOS leaks ten
 * times more at V_GS = 0 at ff, 70 C

@@ -1,8 +1,10 @@
 """Short tests of the bench figures (madtrim/measure.py)."""
 import pytest
 
-from madtrim.measure import (MeasureError, headroom, interpolate, line_sensitivity, settling, vds_margins,
-                             read_wrdata, settle_time, worst)
+from madtrim.measure import (MeasureError, check_operating_point, closed_loop, crossings, headroom,
+                             highest_from, interpolate, line_sensitivity, log_interpolate, loop_returns,
+                             overshoot, peak_after, read_wrdata, release_peaks, run_log, settle_time,
+                             settling, vds_margins, worst)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -129,6 +131,7 @@ MARGIN_LOG = """
 "icore 5.1e-09"
 "device n1 pair 0.300 0.095"
 "device pc2 cascode 0.200 0.080"
+"device n3 n3 0.200 0"
 """
 
 
@@ -137,12 +140,15 @@ def test_vds_margins_known_answer():
     margins = vds_margins(MARGIN_LOG, 27.0)
     assert margins["n1"] == pytest.approx(146.56, abs=0.05)
     assert margins["pc2"] == pytest.approx(70.0, abs=1e-6)
+    # 6 U_T at 27 C is 155.2 mV
+    assert margins["n3"] == pytest.approx(44.8, abs=0.05)
 
 
 def test_vds_margins_follow_temperature():
     hot, cold = vds_margins(MARGIN_LOG, 70.0), vds_margins(MARGIN_LOG, 0.0)
     assert hot["n1"] == pytest.approx(cold["n1"] - 4 * 8.617333e-5 * 70 * 1000, abs=0.01)
     assert hot["pc2"] == cold["pc2"]
+    assert hot["n3"] == pytest.approx(cold["n3"] - 6 * 8.617333e-5 * 70 * 1000, abs=0.01)
 
 
 def test_vds_margins_refuse_a_dead_core_and_garbled_lines():
@@ -190,3 +196,156 @@ def test_settling_refuses_a_dead_dc_point_and_missing_lines():
         settling('"dc 0.37 5e-9"', fake_reader(wave))
     with pytest.raises(MeasureError):
         settling('"dc 0.3x7 5e-9"\n"case a a.txt 0"', fake_reader(wave))
+
+
+# Failed operating points
+
+def test_transient_fallback_is_refused():
+    with pytest.raises(MeasureError, match="transient"):
+        check_operating_point((CASES / "log_transient_op.txt").read_text())
+    check_operating_point((CASES / "log_op_converged.txt").read_text())
+
+
+def test_run_log_refuses_the_fallback_and_a_missing_log(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "log_op_converged.txt").read_text())
+    assert "icore 4.78105E-09" in run_log(tmp_path)
+    (tmp_path / "run.log").write_text((CASES / "log_transient_op.txt").read_text())
+    with pytest.raises(MeasureError, match="transient"):
+        run_log(tmp_path)
+    with pytest.raises(MeasureError, match="cannot read"):
+        run_log(tmp_path / "missing")
+
+
+# Peaks after release
+
+def test_peak_after_known_answer_ignores_the_wave_before_start():
+    # 0.50 V before the release at 100 us must not count
+    time = [0.0, 100e-6, 200e-6, 300e-6, 400e-6]
+    value = [0.50, 0.0, 0.45, 0.40, 0.37]
+    assert peak_after(time, value, 100e-6) == (0.45, 200e-6)
+    assert peak_after(time, value, 0.0) == (0.50, 0.0)
+
+
+def test_peak_after_in_both_orders():
+    time = [0.0, 1e-4, 2e-4, 3e-4]
+    assert peak_after(time, [0.0, 0.45, 0.47, 0.37], 0.0) == (0.47, 2e-4)
+    assert peak_after(time, [0.0, 0.47, 0.45, 0.37], 0.0) == (0.47, 1e-4)
+
+
+def test_peak_after_refuses_a_start_past_the_end_and_a_garbled_wave():
+    with pytest.raises(MeasureError):
+        peak_after([0.0, 1e-4], [0.3, 0.4], 2e-4)
+    with pytest.raises(MeasureError):
+        peak_after([0.0, 1e-4, 2e-4], [0.3, 0.4], 0.0)
+    with pytest.raises(MeasureError):
+        peak_after([0.0, 2e-4, 1e-4], [0.3, 0.4, 0.5], 0.0)
+
+
+def test_overshoot_is_the_highest_peak_over_the_dc_value():
+    assert overshoot(0.37, [0.61, 0.40]) == pytest.approx(0.24)
+    assert overshoot(0.37, [0.40, 0.61]) == pytest.approx(0.24)
+    assert overshoot(0.37, [0.30, 0.35]) == pytest.approx(-0.02)
+
+
+def test_overshoot_refuses_a_missing_peak():
+    with pytest.raises(MeasureError):
+        overshoot(0.37, [])
+    with pytest.raises(MeasureError):
+        overshoot(0.37, [0.5, None])
+    with pytest.raises(MeasureError):
+        overshoot(0.37, [0.5, float("nan")])
+
+
+def test_release_peaks_from_each_case_start():
+    text = '"dc 0.37 5e-9"\n"case long long.txt 1e-4"\n"case short short.txt 0"'
+    waves = {"long.txt": ([0, 1e-4, 2e-4, 3e-4], [0.9, 0.0, 0.61, 0.37]),
+             "short.txt": ([0, 1e-4, 2e-4], [0.37, 0.42, 0.37])}
+    final, peaks = release_peaks(text, fake_reader(waves))
+    assert final == 0.37
+    assert peaks == {"long": 0.61, "short": 0.42}
+    with pytest.raises(MeasureError, match="core current"):
+        release_peaks(text.replace("5e-9", "1e-12"), fake_reader(waves))
+
+
+# Loop map
+
+def test_loop_returns_known_answer():
+    assert loop_returns([1e-9, 10e-9, 100e-9], [2e-9, 10e-9, 25e-9]) == pytest.approx([2.0, 1.0, 0.25])
+
+
+@pytest.mark.parametrize("forced, returned", [
+    ([1e-9, 10e-9], [2e-9]),
+    ([1e-9, 10e-9], [2e-9, None]),
+    ([1e-9, 10e-9], [2e-9, float("nan")]),
+    ([0.0, 10e-9], [2e-9, 10e-9]),
+    ([10e-9, 1e-9], [2e-9, 10e-9]),
+    ([1e-9], [2e-9]),
+])
+def test_loop_returns_refuses_bad_maps(forced, returned):
+    with pytest.raises(MeasureError):
+        loop_returns(forced, returned)
+
+
+def test_crossings_count_every_pass_through_one():
+    assert crossings([1.3, 1.1, 0.9, 0.5]) == 1
+    assert crossings([1.3, 0.9, 1.2, 0.5]) == 3
+    assert crossings([0.9, 1.2]) == 1
+    assert crossings([0.5, 0.6, 0.2]) == 0
+    # A point exactly on 1 is above, so touching 1 and falling again is one crossing, not two
+    assert crossings([1.2, 1.0, 0.8]) == 1
+
+
+def test_crossings_refuse_missing_values():
+    with pytest.raises(MeasureError):
+        crossings([1.2])
+    with pytest.raises(MeasureError):
+        crossings([1.2, None, 0.8])
+
+
+def test_log_interpolate_is_linear_in_log_current():
+    # Halfway in log from 1 nA to 100 nA is 10 nA; linear interpolation would give 0.909
+    assert log_interpolate([1e-9, 100e-9], [1.0, 0.0], 10e-9) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        log_interpolate([1e-9, 100e-9], [1.0, 0.0], 1e-6)
+    with pytest.raises(MeasureError):
+        log_interpolate([0.0, 100e-9], [1.0, 0.0], 10e-9)
+
+
+def test_highest_from_picks_the_highest_in_both_orders():
+    forced = [10e-9, 30e-9, 100e-9, 300e-9]
+    assert highest_from(forced, [1.2, 0.3, 0.5, 0.2], 30e-9) == pytest.approx(0.5)
+    assert highest_from(forced, [1.2, 0.3, 0.2, 0.5], 30e-9) == pytest.approx(0.5)
+    # The 1.2 below the floor never counts
+    assert highest_from(forced, [1.2, 0.6, 0.2, 0.1], 30e-9) == pytest.approx(0.6)
+
+
+def test_highest_from_interpolates_at_the_floor():
+    # The floor lies halfway in log between 10 and 100 nA
+    forced = [10e-9, 100e-9, 1e-6]
+    floor = 10e-9 * 10 ** 0.5
+    assert highest_from(forced, [1.0, 0.5, 0.3], floor) == pytest.approx(0.75)
+    assert highest_from(forced, [1.0, 0.5, 0.8], floor) == pytest.approx(0.8)
+
+
+def test_highest_from_refuses_a_floor_outside_and_missing_values():
+    with pytest.raises(MeasureError):
+        highest_from([100e-9, 1e-6], [0.5, 0.3], 30e-9)
+    with pytest.raises(MeasureError):
+        highest_from([10e-9, 100e-9], [0.5, None], 30e-9)
+
+
+def test_closed_loop_reads_the_n2_current():
+    assert closed_loop("closed 5.85E-09 5.84321E-09\n") == pytest.approx(5.85e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("closed 1.2E-11 1.1E-11", "not running"),
+    ("closed 3E-07 3E-07", "high-current"),
+    ("", "found 0"),
+    ("closed 5.85E-09 5.8E-09\nclosed 5.85E-09 5.8E-09", "found 2"),
+    ("closed 5.85E-09", "unreadable"),
+    ("closed 5.8x5E-09 5.8E-09", "unreadable"),
+])
+def test_closed_loop_refuses_bad_lines(text, message):
+    with pytest.raises(MeasureError, match=message):
+        closed_loop(text)

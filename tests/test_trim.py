@@ -1,12 +1,13 @@
 """Short tests of the production trim procedure (madtrim/trim.py)."""
 import math
+import random
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from madtrim.trim import TrimError, box_tc_ppm, choose_code, read_table
+from madtrim.trim import MAX_RESIDUAL_RATIO, TrimError, box_tc_ppm, choose_code, read_table
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -19,12 +20,28 @@ def linear_tables(slope, t_cold=0.0, t_hot=70.0):
     return cold, hot
 
 
-def tables_with(overrides, dt=70.0):
-    """Cold readings 0.300 + 1 mV/code; slopes 100 uV/C + 1 uV/C*code except overrides."""
-    cold = {c: 0.300 + 1e-3 * c for c in range(64)}
-    slopes = {c: 100e-6 + 1e-6 * c for c in range(64)}
-    slopes.update(overrides)
-    hot = {c: cold[c] + slopes[c] * dt for c in range(64)}
+def difference_tables(difference, vref=lambda c: 0.35):
+    """Cold and hot readings around vref(code) whose end-point difference is difference(code)."""
+    cold = {c: vref(c) - difference(c) / 2 for c in range(64)}
+    hot = {c: vref(c) + difference(c) / 2 for c in range(64)}
+    return cold, hot
+
+
+# One code moves the end-point difference over 0 to 70 C by 0.34 mV, a little more at
+# high codes as on the transistor-level sweep, and a tester reading carries 212 uV rms.
+STEP = 0.34e-3
+CURVE = 2e-6
+READING_NOISE = 212e-6
+
+
+def noisy_tables(crossing, direction, generator):
+    def difference(code):
+        offset = code - crossing
+        return direction * STEP * offset + CURVE * offset ** 2
+    cold, hot = difference_tables(difference, lambda c: 0.44 - 1.2e-3 * c)
+    for table in (cold, hot):
+        for code in table:
+            table[code] += generator.gauss(0, READING_NOISE)
     return cold, hot
 
 
@@ -57,25 +74,99 @@ def test_swapped_temperatures_flip_sign_and_wrong_order_refused():
             choose_code(cold, hot, t_cold, t_hot)
 
 
-@pytest.mark.parametrize("s10, s20, code", [
-    (1e-6, 2e-6, 10), (2e-6, 1e-6, 20),      # smaller at lower / higher code
-    (-1e-6, 2e-6, 10), (2e-6, -1e-6, 20),    # negative smaller than positive
-    (1e-6, -2e-6, 10), (-2e-6, 1e-6, 20),    # positive smaller than negative
-])
-def test_minimum_picks_smallest_magnitude(s10, s20, code):
-    res = choose_code(*tables_with({10: s10, 20: s20}))
-    assert res.code == code
-    assert res.slope_v_per_c == pytest.approx(min(s10, s20, key=abs), rel=1e-6)
+@pytest.mark.parametrize("crossing, code", [(37.3, 37), (37.7, 38), (0.2, 0), (62.6, 63)])
+@pytest.mark.parametrize("direction", [1, -1])
+def test_nearest_code_to_the_crossing(crossing, code, direction):
+    res = choose_code(*difference_tables(lambda c: direction * STEP * (c - crossing)))
+    assert res.code == code and not res.clamped
+    assert res.crossing == pytest.approx(crossing, abs=1e-6)
 
 
-@pytest.mark.parametrize("d10, d20", [(2**-12, 2**-12), (-2**-12, 2**-12), (2**-12, -2**-12)])
-def test_exact_tie_returns_lower_code(d10, d20):
-    cold, hot = tables_with({})            # dyadic values: the tie is exact
-    cold[10] = cold[20] = 0.375
-    hot[10], hot[20] = 0.375 + d10, 0.375 + d20
+@pytest.mark.parametrize("direction", [1, -1])
+def test_curved_slope_crossing(direction):
+    # A straight line through these would put the zero at 26.7 (rising) or 34.7 (falling)
+    res = choose_code(*difference_tables(
+        lambda c: direction * STEP * (c - 30.6) + 4e-6 * (c - 30.6) ** 2))
+    assert res.crossing == pytest.approx(30.6, abs=1e-6)
+    assert res.code == 31
+
+
+@pytest.mark.parametrize("crossing, outlier, direction", [(37.4, 32, -1), (21.7, 27, 1)])
+def test_lone_flat_reading_does_not_win(crossing, outlier, direction):
+    # The smallest-reading rule would take the outlier, whose end-point difference is zero
+    cold, hot = difference_tables(lambda c: direction * STEP * (c - crossing))
+    hot[outlier] = cold[outlier]
     res = choose_code(cold, hot)
-    assert abs(res.slopes[10]) == abs(res.slopes[20])
-    assert res.code == 10
+    assert res.slopes[outlier] == 0
+    assert res.code == round(crossing)
+
+
+@pytest.mark.parametrize("crossing, direction, seed", [(37.4, -1, 1), (21.7, 1, 2)])
+def test_noisy_readings_land_within_one_code(crossing, direction, seed):
+    # Measured over these 200 draws: within +-1 of the true zero 200 times of 200 at both
+    # crossings, the nearest code 156 (37.4) and 180 (21.7) times. The smallest reading
+    # would land within +-1 155 and 156 times, on the nearest code only 71 and 88 times.
+    generator = random.Random(seed)
+    codes = [choose_code(*noisy_tables(crossing, direction, generator)).code for _ in range(200)]
+    assert sum(abs(code - crossing) <= 1 for code in codes) >= 180
+    assert sum(code == round(crossing) for code in codes) >= 120
+
+
+@pytest.mark.parametrize("crossing, code", [(70.0, 63), (-5.0, 0)])
+@pytest.mark.parametrize("direction", [1, -1])
+def test_crossing_outside_the_range_is_clamped(crossing, code, direction):
+    res = choose_code(*difference_tables(lambda c: direction * STEP * (c - crossing)))
+    assert res.clamped and res.code == code
+    assert res.crossing == pytest.approx(crossing, abs=1e-6)
+
+
+@pytest.mark.parametrize("vertex, code", [(-20.0, 0), (83.0, 63)])
+def test_fit_that_never_reaches_zero_is_clamped(vertex, code):
+    # 1 mV + 1 uV * (c - vertex)^2 stays above zero and falls toward one end of the range
+    res = choose_code(*difference_tables(lambda c: 1e-3 + 1e-6 * (c - vertex) ** 2))
+    assert res.crossing is None
+    assert res.clamped and res.code == code
+
+
+@pytest.mark.parametrize("margin, refused", [(-0.1, False), (0.1, True)])
+def test_residual_bound(margin, refused):
+    # Alternating +-e about a straight line leaves e * sqrt(64 / 61) rms after the fit
+    explained = math.sqrt(2) * READING_NOISE
+    ratio = MAX_RESIDUAL_RATIO + margin
+    error = ratio * explained / math.sqrt(64 / 61)
+    tables = difference_tables(lambda c: -STEP * (c - 37.4) + error * (-1) ** c)
+    if refused:
+        with pytest.raises(TrimError, match="rms"):
+            choose_code(*tables, reading_noise_v=READING_NOISE)
+    else:
+        res = choose_code(*tables, reading_noise_v=READING_NOISE)
+        assert res.residual_v == pytest.approx(ratio * explained, rel=0.02)
+        assert res.code == 37
+
+
+def test_broken_segment_is_refused_unless_the_noise_explains_it():
+    # Code 32 and up lose 20 codes of slope, as with an open MSB switch
+    tables = difference_tables(lambda c: -STEP * (c - 37.4 + (20 if c >= 32 else 0)))
+    with pytest.raises(TrimError, match="reading noise explains"):
+        choose_code(*tables)
+    assert choose_code(*tables, reading_noise_v=2e-3).residual_v > 1e-3
+
+
+def test_slope_that_turns_back_is_refused():
+    with pytest.raises(TrimError, match="turns back"):
+        choose_code(*difference_tables(lambda c: 20e-6 * (c - 20) ** 2 - 2e-3))
+
+
+def test_trim_without_effect_on_the_slope_is_refused():
+    # VREF moves with code but the end-point difference does not
+    with pytest.raises(TrimError, match="no effect on the slope"):
+        choose_code(*difference_tables(lambda c: 1e-3, lambda c: 0.3 + 1e-3 * c))
+
+
+@pytest.mark.parametrize("noise", [0.0, -1e-4, math.nan, "212e-6"])
+def test_bad_reading_noise_is_refused(noise):
+    with pytest.raises(TrimError, match="noise"):
+        choose_code(*linear_tables(lambda c: 1e-6 * (c - 37.4)), reading_noise_v=noise)
 
 
 # Refusals
@@ -160,6 +251,18 @@ def test_cli_good_table():
     assert lines[0] == "code = 37"
     # -0.4 uV/C over a mean near 0.35 V
     assert float(lines[1].split("=")[1]) == pytest.approx(-0.4e-6 / 0.35 * 1e6, rel=1e-3)
+
+
+def test_cli_slope_against_the_chosen_codes_own_vref():
+    # VREF runs from 0.25 V to 0.565 V over the codes; code 37 sits at 0.435 V against a
+    # mean of 0.4075 V over all readings, which would print 4.77 ppm/C
+    run = _cli("trim_vref_by_code.csv")
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines[0] == "code = 37"
+    expected = 0.34e-3 * 0.4 / 70 / 0.435 * 1e6
+    assert float(lines[1].split("=")[1]) == pytest.approx(expected, rel=1e-3)
+    assert lines[2:] == ["crossing = 37.400", "clamped = 0"]
 
 
 def test_cli_garbled_table():

@@ -6,4 +6,4 @@
 
 **Fix.** The mirror units went back to 2/10 um. The kick is two long devices in series, so its current is limited. Every DC reading of the benches refuses a core current above 50 nA, as well as one below 0.5 nA, so that neither the dead point nor this one can give a figure.
 
-A related state turned up later in the wake deck at slow_cold. There a plain operating point solved to 13 nA of core current with VREF at 0.377 V instead of 0.453 V, and the core-current window does not catch a value that size. The supply ramp and PD release both reach the normal state, so the wake bench now takes its DC value from the top of a supply sweep from zero. Whether that state is stable in a transient has not been checked yet.
+A related state turned up later in the wake deck at slow_cold: a plain operating point gave 13 nA of core current with VREF at 0.377 V instead of 0.453 V. It was no second state. Its log holds `Transient op started`, so ngspice had failed to solve and handed back the end of a short transient, which balances nothing (4 x 12.6 nA into VREF against 10.3 nA in the load). Every DC reading now fails when its log holds that line.
