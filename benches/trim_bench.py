@@ -32,6 +32,9 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 * Start the first point near the working point, not on the dead one
 .nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44 v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}
 
+* More Newton iterations a sweep point before ngspice falls back to stepping
+.option itl2=200
+
 .control
 save v(vref) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
 {sweeps}
@@ -79,14 +82,21 @@ def trim_sources():
     return "\n".join(lines)
 
 
+# Codes are swept in Gray order, so that one segment changes between sweeps, and every other
+# sweep runs from hot to cold, so that each starts next to where the last one ended. Both keep
+# the solver on the working point; jumps of many segments and of 70 C made it fall back to a
+# transient operating point now and then.
+SWEEP_ORDER = [index ^ (index >> 1) for index in range(N_CODES)]
+DESCENDING = set(SWEEP_ORDER[1::2])
+
+
 def descending(code):
-    """Odd codes sweep from hot to cold, so every sweep starts next to where the last one ended."""
-    return code % 2 == 1
+    return code in DESCENDING
 
 
 def sweeps(vdd, temp_min, temp_max):
     lines = []
-    for code in range(N_CODES):
+    for code in SWEEP_ORDER:
         for bit in range(6):
             level = vdd if code >> bit & 1 else 0
             lines.append(SWEEP.format(bit=bit, level=level))

@@ -3,9 +3,9 @@ Madtrim design review
 
 The plan was reviewed before any circuit work by reviewers who had no part in it, and again
 from the specification and the plan alone. Every finding below holds for the plan and is
-owed a test or a run. The first seven came from the first review (R1 to R7), the last three
-from the second (S1 to S3). A row whose test does not pass yet is listed in
-``signoff/pending`` with its best figure.
+owed a test or a run. The first seven came from the first review (R1 to R7), the next three
+from the second (S1 to S3), and B1 to B9 from the review of the first cut as built. A row
+whose test does not pass yet is listed in ``signoff/pending`` with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -21,16 +21,15 @@ from the second (S1 to S3). A row whose test does not pass yet is listed in
        below its own V_DSsat, and its reverse current bends I_C up only when hot, leaving
        millivolts of bow after trim.
      - serious
-     - N1's diode is closed through a minimum-length follower (madtrim_shift) that holds
-       its drain above its gate. N2 sits under a long cascode biased one diode above GS.
-       Both keep 4 U_T + 50 mV with 4.5 mV (N1) and 19 mV (N2) to spare at fast_hot.
-     - row ``vds_margin`` (bench ``margin``) at slow_cold and fast_hot; ``tc_trimmed`` at
-       fast_hot
+     - N1's diode is closed through a follower (madtrim_shift) that holds its drain above its
+       gate. N2 sits under a long cascode gated from N3's lifted drain D3 (see B1).
+     - row ``vds_margin`` (bench ``margin``, 20 seeds) at slow_cold and fast_hot;
+       ``tc_trimmed`` at fast_hot
    * - R2
      - tt and ff at 70 C. Gate tunnelling at the real gate voltages of the load and the
        self-cascode is several percent of a 5 nA branch and adds a curved slope.
      - serious
-     - The load is 103 units of 0.5/1.2 um (62 um2) and N3 plus N4 are 6 units of
+     - The load is 104 units of 0.5/1.4 um (73 um2) and N3 plus N4 are 6 units of
        0.5/5 um (15 um2). Ratio-critical NMOS share the 0.5 um finger width.
      - bench ``trim`` over corners and 20 seeds (the trim range is sized there)
    * - R3
@@ -90,6 +89,73 @@ from the second (S1 to S3). A row whose test does not pass yet is listed in
      - N1 and its follower form a feedback loop with poles at D1 and at the pair gate, whose
        capacitance is large. Without compensation the phase margin is near 10 deg.
      - serious
-     - A 10x10 um MIM capacitor on D1 sets the dominant pole. The phase margin is 58 deg or
-       more at every corner on the schematic.
-     - row ``shift_phase_margin`` (bench ``loop``); on the extracted pair once it is drawn
+     - A MIM capacitor on D1 sets the dominant pole (8.5x8.5 um since B1). The N3 follower
+       added by B1 forms a second such loop, compensated the same way at D3.
+     - locked row ``loop_stability`` and own row ``n3_shift_phase_margin`` (bench ``loop``,
+       on the extracted pair)
+   * - B1
+     - fast_hot, code 46: VREF bows 2.4 mV over 0 to 70 C, 104 ppm/C after trim. N3,
+       diode-connected on X, falls to 3.8 U_T of V_DS, and N1's drain falls from 337 to
+       173 mV as the minimum-length follower's V_GS halves.
+     - serious
+     - N3's drain D3 is lifted above its gate by its own follower (two 0.5/10 um on a diode
+       sink), and D3 also gates the N2 cascode. N1's follower is four 0.15/10 um in series,
+       whose V_GS moves about 25 mV from 0 to 70 C. The kick
+       now returns into D3 (``doc/failures/n3-kick-collapse.md``).
+     - ``tc_trimmed`` at fast_hot, N3 in row ``vds_margin`` (6 U_T)
+   * - B2
+     - fast_hot, code 31, 10 seeds: N1's V_DS margin runs from -49 to +31 mV, N2's from
+       -1.2 to +26 mV; at slow_cold pc2's from -30 to +95 mV.
+     - serious
+     - The follower has 6 um2 of gate, and the N3 branch cascode is 0.3/2 um, which gives
+       the highest cascoded drain, D3, 35 mV more room at ss, 0 C.
+     - row ``vds_margin`` with 20 seeds at slow_cold and fast_hot, judged on the worst seed
+   * - B3
+     - Tester trim at tt: a reading carries about 212 uV rms (0.1 to 10 Hz) against 0.34 mV
+       of end-point difference a code, so the smallest reading misses by 2 codes 8 % of
+       the time.
+     - serious
+     - ``madtrim/trim.py`` takes the zero of a quadratic fit of slope against code and
+       refuses a fit with large residuals. The trim bench adds a fixed-seed error sized
+       from its own ``.noise`` run to every reading.
+     - ``tests/test_trim.py`` (200 noisy draws each way, all within one code);
+       ``tc_trimmed`` and the three trim-yield rows with noisy readings
+   * - B4
+     - slow_cold: the "second DC state at 13 nA" is a failed solve that ngspice turned into
+       a transient operating point.
+     - minor
+     - Every DC reading fails when its log holds ``Transient op started``; the second state
+       is withdrawn. The wake bench takes its DC value from a plain operating point.
+     - ``tests/test_measure.py`` and ``tests/test_posts.py`` on a logged fallback; the post of
+       every bench
+   * - B5
+     - Netlist comments gave the bias sink I_C/2, two followers in madtrim_shift and
+       0.5/4 um pair units.
+     - minor
+     - Comments follow the netlist; the current budget is restated in the README.
+     - none
+   * - B6
+     - The self-biased loop has one DC solution from 0.5 nA to 20 uA and returns 0.2 to 0.3
+       in strong inversion; the B1 change alters the loop.
+     - minor now
+     - One crossing is kept at every corner. The return above 30 nA is 0.58 to 0.65, over
+       the 0.5 of the row, and stays in ``signoff/pending``.
+     - own row ``selfbias_high_return`` (bench ``loopmap``, loop broken at D2)
+   * - B7
+     - PD release from the long-PD state: VREF peaks at 0.61 to 0.76 V before settling.
+     - minor
+     - The peak is reported.
+     - reported row ``wake_overshoot`` (bench ``wake``)
+   * - B8
+     - ``python3 -m madtrim.trim`` normalises the printed slope by the mean of all 128
+       readings.
+     - minor
+     - It uses the chosen code's own readings.
+     - ``tests/test_trim.py`` with VREF that differs by code
+   * - B9
+     - tt: line sensitivity 0.67 %/V against the 0.5 %/V stretch.
+     - minor
+     - With N2's drain held from D3 and N3 saturated, the core current follows the supply
+       less; 0.43 %/V at tt on the extracted core.
+     - reported row ``line_sensitivity_stretch``
+
