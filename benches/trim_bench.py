@@ -32,8 +32,10 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 * Start the first point near the working point, not on the dead one
 .nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44 v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}
 
-* More Newton iterations a sweep point before ngspice falls back to stepping
-.option itl2=200
+* Every dc command starts from a fresh operating point, and now and then, at some corner and
+* code, ngspice found none and fell back to a transient one. A 1e14 ohm shunt on every node
+* (10 fA at 1 V, 5 uV on VREF) and more Newton iterations a point keep it solving.
+.option itl2=200 rshunt=1e14
 
 .control
 save v(vref) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
