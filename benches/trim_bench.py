@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from madtrim.measure import MeasureError, check_operating_point  # noqa: E402
+from madtrim.measure import TRANSIENT_OP, MeasureError, check_operating_point  # noqa: E402
 from madtrim.sweep import noisy_readings, parse_noise, parse_sweep  # noqa: E402
 from madtrim.trim import N_CODES, TrimError, box_tc_ppm, choose_code  # noqa: E402
 
@@ -30,7 +30,7 @@ xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 
 * Start the first point near the working point, not on the dead one
-.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44 v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}
+{nodeset}
 
 * Every dc command starts from a fresh operating point, and now and then, at some corner and
 * code, ngspice found none and fell back to a transient one. A 1e14 ohm shunt on every node
@@ -38,11 +38,18 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 .option itl2=200 rshunt=1e14
 
 .control
-save v(vref) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(vref) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids] {saved_nets}
 {sweeps}
 .endc
 .end
 """
+
+NODESET = ".nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44 " \
+          "v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}"
+
+# Nets printed with every sweep, so that a sweep whose first point failed can be started again
+# from its neighbour's solution
+NETS = ["g", "gs", "d1", "d2", "d3", "x", "vbp", "vbpc", "vddi"]
 
 # The code is set with alter on the pin sources, so the mismatch draw of the sample is kept
 SWEEP = """alter vpin{bit} dc = {level}"""
@@ -96,9 +103,9 @@ def descending(code):
     return code in DESCENDING
 
 
-def sweeps(vdd, temp_min, temp_max):
+def sweeps(vdd, temp_min, temp_max, codes=SWEEP_ORDER):
     lines = []
-    for code in SWEEP_ORDER:
+    for code in codes:
         for bit in range(6):
             level = vdd if code >> bit & 1 else 0
             lines.append(SWEEP.format(bit=bit, level=level))
@@ -108,7 +115,26 @@ def sweeps(vdd, temp_min, temp_max):
             lines.append(f"dc temp {temp_min:g} {temp_max:g} {TEMP_STEP:g}")
         lines.append(f'echo "vref {code} $&v(vref)"')
         lines.append(f'echo "icore {code} $&@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]"')
+        for net in NETS:
+            lines.append(f'echo "net {code} {net} $&v(xdut.{net})"')
     return "\n".join(lines)
+
+
+def neighbour_nodeset(log, code, start):
+    """A .nodeset from the sweep before `code` in sweep order, at temperature index `start`."""
+    index = SWEEP_ORDER.index(code)
+    neighbour = SWEEP_ORDER[index - 1] if index else SWEEP_ORDER[1]
+    values = {}
+    for line in log.splitlines():
+        fields = line.strip().strip('"').split()
+        if fields[:3] == ["net", str(neighbour), fields[2] if len(fields) > 2 else ""] and len(fields) > 3:
+            points = fields[3:]
+            if descending(neighbour):
+                points = points[::-1]
+            values[fields[2]] = points[start]
+    if sorted(values) != sorted(NETS):
+        raise SystemExit(f"trim: no solution of code {neighbour} to restart code {code} from")
+    return ".nodeset " + " ".join(f"v(xdut.{net})={values[net]}" for net in NETS)
 
 
 def ascending_output(text):
@@ -123,8 +149,12 @@ def ascending_output(text):
     return "\n".join(lines)
 
 
-def run_deck(run_dir, name, deck):
-    """Run one deck in the run folder; return its output, refusing a failed run or operating point."""
+def run_deck(run_dir, name, deck, check=True):
+    """Run one deck in the run folder; return its printout and whether it fell back.
+
+    A failed run fails, and so does a fallback to a transient operating point unless the caller
+    deals with it.
+    """
     (run_dir / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
                             capture_output=True, text=True)
@@ -132,11 +162,12 @@ def run_deck(run_dir, name, deck):
     (run_dir / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SystemExit(f"trim: ngspice exited with {result.returncode}, see {name}.log")
-    try:
-        check_operating_point(log)
-    except MeasureError as error:
-        raise SystemExit(f"trim: {name}.log: {error}")
-    return result.stdout
+    if check:
+        try:
+            check_operating_point(log)
+        except MeasureError as error:
+            raise SystemExit(f"trim: {name}.log: {error}")
+    return result.stdout, TRANSIENT_OP in log
 
 
 def main():
@@ -154,15 +185,31 @@ def main():
                     top=ROOT / "spice" / "madtrim.spice", vdd=vdd, vbp=vdd - 0.31, vbpc=vdd - 0.65)
 
     # Reading noise at this corner and sample
-    noise_out = run_deck(run_dir, "noise", NOISE_DECK.format(**includes))
+    noise_out, _ = run_deck(run_dir, "noise", NOISE_DECK.format(**includes))
     try:
         reading_noise = parse_noise(noise_out)
     except TrimError as error:
         raise SystemExit(f"trim: {error}")
 
     # Code by temperature sweep
-    sweep_out = run_deck(run_dir, "trim", DECK.format(
-        **includes, trim_sources=trim_sources(), sweeps=sweeps(vdd, temp_min, temp_max)))
+    includes["saved_nets"] = " ".join(f"v(xdut.{net})" for net in NETS)
+    deck = dict(includes, trim_sources=trim_sources())
+    sweep_out, fell_back = run_deck(run_dir, "trim", DECK.format(
+        **deck, nodeset=NODESET.format(**includes), sweeps=sweeps(vdd, temp_min, temp_max)),
+        check=False)
+
+    # The log cannot tell which sweep fell back to a transient operating point, so after a
+    # fallback every code is run again on its own, started from its neighbour's solution; a
+    # fallback there fails
+    if fell_back:
+        printouts = []
+        for code in SWEEP_ORDER:
+            start = len(temps) - 1 if descending(code) else 0
+            printout, _ = run_deck(run_dir, f"trim_code{code}", DECK.format(
+                **deck, nodeset=neighbour_nodeset(sweep_out, code, start),
+                sweeps=sweeps(vdd, temp_min, temp_max, [code])))
+            printouts.append(printout)
+        sweep_out = "\n".join(printouts)
 
     # Trim on noisy readings, box TC on the noiseless sweep
     try:

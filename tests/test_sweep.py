@@ -134,3 +134,16 @@ def test_trim_bench_puts_descending_sweeps_in_rising_temperature():
     assert lines[1] == "vref 1 0.40 0.41 0.42"
     assert lines[2] == "icore 1 4e-9 5e-9 6e-9"
     assert trim_bench.ascending_output("vref x 1 2") == "vref x 1 2"
+
+
+def test_trim_bench_restarts_from_the_neighbour_at_the_first_point():
+    sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
+    import trim_bench
+    # Code 3 follows code 1 in Gray order; code 1 swept from hot to cold, so its printout is
+    # reversed, and code 3 starts cold (index 0)
+    lines = [f'"net 1 {net} 0.7 0.5 0.1"' for net in trim_bench.NETS]
+    nodeset = trim_bench.neighbour_nodeset("\n".join(lines), 3, 0)
+    assert nodeset.startswith(".nodeset ")
+    assert "v(xdut.g)=0.1" in nodeset and "0.7" not in nodeset
+    with pytest.raises(SystemExit):
+        trim_bench.neighbour_nodeset("\n".join(lines[1:]), 3, 0)
