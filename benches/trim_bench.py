@@ -32,10 +32,8 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 * Start the first point near the working point, not on the dead one
 {nodeset}
 
-* Every dc command starts from a fresh operating point, and now and then, at some corner and
-* code, ngspice found none and fell back to a transient one. A 1e14 ohm shunt on every node
-* (10 fA at 1 V, 5 uV on VREF) and more Newton iterations a point keep it solving.
-.option itl2=200 rshunt=1e14
+* More Newton iterations a sweep point before ngspice falls back to stepping
+.option itl2=200
 
 .control
 save v(vref) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids] {saved_nets}
