@@ -26,7 +26,10 @@ save v(vref) i(vsup)
 * Tighter absolute tolerances suit nanoamp branches; without them ngspice stops on the
 * ramp at ss, 0 C with a timestep too small
 option abstol=1e-14 vntol=1e-7 chgtol=1e-16
-tran 0.2u 12m
+
+* Steps of at most 10 us: both averages are over settled stretches, and the edges are
+* breakpoints where ngspice steps finely anyway
+tran 0.2u 12m 0 10u
 
 * Idle current over the last 0.3 ms before PD, power-down current over the last millisecond
 meas tran idle avg i(vsup) from=1.2m to=1.5m

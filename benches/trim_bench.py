@@ -8,71 +8,54 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from madtrim.measure import TRANSIENT_OP, MeasureError, check_operating_point  # noqa: E402
-from madtrim.sweep import noisy_readings, parse_noise, parse_sweep  # noqa: E402
+from madtrim.measure import MeasureError, check_operating_point  # noqa: E402
+from madtrim.sweep import (gray_index, nodeset, noisy_readings, op_values,  # noqa: E402
+                           parse_grid, parse_noise)
 from madtrim.trim import N_CODES, TrimError, box_tc_ppm, choose_code  # noqa: E402
 
 MID_CODE = 31
 TC_LIMIT = 60.0
 TEMP_STEP = 10.0
 
-DECK = """Madtrim trim sweep
-.include {header}
+# The netlist of every deck: the code is set by one source, VIDX, the step of a Gray-order
+# sweep; a decoder of behavioural sources drives each TRIM pin through 1 kohm, so that one
+# segment changes from one step to the next and the mismatch draw of the sample is kept
+CIRCUIT = """.include {header}
 .include {netlist}
 .include {top}
 
-* Supply through 10 ohm, PD low through 1 kohm, TRIM pins from their own sources through 1 kohm
-vsup sup 0 {vdd}
+* Supply through 10 ohm, PD low through 1 kohm
+vsup sup 0 {vdd} ac 0
 rsup sup vdd 10
 rpd 0 pd 1k
-{trim_sources}
+vidx idx 0 {position}
+{decoder}
 xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 
-* Start the first point near the working point, not on the dead one
+* Start near the working point, not on the dead one
 {nodeset}
 
 * More Newton iterations a sweep point before ngspice falls back to stepping
 .option itl2=200
-
-.control
-save v(vref) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids] {saved_nets}
-{sweeps}
-.endc
-.end
 """
 
 NODESET = ".nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44 " \
           "v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}"
 
-# Nets printed with every sweep, so that a sweep whose first point failed can be started again
-# from its neighbour's solution
+# Nets printed at the noise run's operating point; the sweep starts from that solution
 NETS = ["g", "gs", "d1", "d2", "d3", "x", "vbp", "vbpc", "vddi"]
 
-# The code is set with alter on the pin sources, so the mismatch draw of the sample is kept
-SWEEP = """alter vpin{bit} dc = {level}"""
+ICORE = "@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]"
 
 # Output noise at code 31 from 0.1 to 10 Hz, the band of a reading averaged over 100 ms
 NOISE_DECK = """Madtrim trim reading noise
-.include {header}
-.include {netlist}
-.include {top}
-
-vsup sup 0 {vdd} ac 0
-rsup sup vdd 10
-rpd 0 pd 1k
-rh vdd h 1k
-rl 0 l 1k
-xdut vdd 0 vref pd h h h h h l madtrim
-xcl vref 0 cap_cmim w=36.5u l=36.5u
-
-* Same start as the sweep deck
-.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44 v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}
-
+{circuit}
 .control
 op
-let icore = @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
+let icore = {icore}
 echo "readnoise icore $&icore"
+{nets}
 noise v(vref) vsup dec 20 0.1 10
 setplot noise2
 echo "readnoise vn $&onoise_total"
@@ -80,79 +63,53 @@ echo "readnoise vn $&onoise_total"
 .end
 """
 
+# Every code at every temperature, in one nested DC sweep that holds both the tester's
+# readings (the coldest and the hottest temperature) and the curves for the box TC. VIDX runs
+# through a whole cycle of Gray-order codes from mid-code back to mid-code, each step moving
+# one segment's switch gate in tenths of the supply, so that every point starts from its
+# neighbour's solution; a whole segment at once sent the solver into gmin stepping, and now
+# and then into a transient operating point on a wrong state. The temperature steps from the
+# end next to the corner's temperature, where the noise run solved mid-code, so that the
+# sweep's one operating point starts from that solution.
+SUBSTEPS = 10
+FIRST_STEP = 21   # gray(21) = 31, mid-code
 
-def trim_sources():
+GRID_DECK = """Madtrim trim sweep
+{circuit}
+.control
+save v(idx) v(vref) {icore}
+dc vidx {start} {stop} 1 temp {temp_first:g} {temp_last:g} {temp_step:g}
+echo "grid idx $&v(idx)"
+echo "grid vref $&v(vref)"
+echo "grid icore $&{icore}"
+.endc
+.end
+"""
+
+
+def decoder(vdd):
+    """Behavioural sources that drive TRIM pin k, through 1 kohm, to bit k of
+    gray(step mod 64) at V(idx) = step * SUBSTEPS, and move a changing bit linearly over the
+    next 8 points."""
+    step = f"(v(idx)/{SUBSTEPS})"
+    whole = f"floor({step}+1e-6)"
+    ramp = f"min(({step}-{whole})/0.8, 1)"
+
+    def bit(k, n):
+        n = f"({n} - {N_CODES}*floor({n}/{N_CODES}))"
+        return f"abs((floor({n}/{2 ** k}) - 2*floor({n}/{2 ** (k + 1)})) - " \
+               f"(floor({n}/{2 ** (k + 1)}) - 2*floor({n}/{2 ** (k + 2)})))"
     lines = []
-    for bit in range(6):
-        lines.append(f"vpin{bit} pin{bit} 0 0")
-        lines.append(f"rt{bit} pin{bit} t{bit} 1k")
+    for k in range(6):
+        now, after = bit(k, whole), bit(k, f"({whole}+1)")
+        lines.append(f"bpin{k} pin{k} 0 v = {vdd:g}*({now} + ({after} - {now})*{ramp})")
+        lines.append(f"rt{k} pin{k} t{k} 1k")
     return "\n".join(lines)
 
 
-# Codes are swept in Gray order, so that one segment changes between sweeps, and every other
-# sweep runs from hot to cold, so that each starts next to where the last one ended. Both keep
-# the solver on the working point; jumps of many segments and of 70 C made it fall back to a
-# transient operating point now and then.
-SWEEP_ORDER = [index ^ (index >> 1) for index in range(N_CODES)]
-DESCENDING = set(SWEEP_ORDER[1::2])
-
-
-def descending(code):
-    return code in DESCENDING
-
-
-def sweeps(vdd, temp_min, temp_max, codes=SWEEP_ORDER):
-    lines = []
-    for code in codes:
-        for bit in range(6):
-            level = vdd if code >> bit & 1 else 0
-            lines.append(SWEEP.format(bit=bit, level=level))
-        if descending(code):
-            lines.append(f"dc temp {temp_max:g} {temp_min:g} {-TEMP_STEP:g}")
-        else:
-            lines.append(f"dc temp {temp_min:g} {temp_max:g} {TEMP_STEP:g}")
-        lines.append(f'echo "vref {code} $&v(vref)"')
-        lines.append(f'echo "icore {code} $&@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]"')
-        for net in NETS:
-            lines.append(f'echo "net {code} {net} $&v(xdut.{net})"')
-    return "\n".join(lines)
-
-
-def neighbour_nodeset(log, code, start):
-    """A .nodeset from the sweep before `code` in sweep order, at temperature index `start`."""
-    index = SWEEP_ORDER.index(code)
-    neighbour = SWEEP_ORDER[index - 1] if index else SWEEP_ORDER[1]
-    values = {}
-    for line in log.splitlines():
-        fields = line.strip().strip('"').split()
-        if fields[:3] == ["net", str(neighbour), fields[2] if len(fields) > 2 else ""] and len(fields) > 3:
-            points = fields[3:]
-            if descending(neighbour):
-                points = points[::-1]
-            values[fields[2]] = points[start]
-    if sorted(values) != sorted(NETS):
-        raise SystemExit(f"trim: no solution of code {neighbour} to restart code {code} from")
-    return ".nodeset " + " ".join(f"v(xdut.{net})={values[net]}" for net in NETS)
-
-
-def ascending_output(text):
-    """The sweep's printout with every descending sweep's values put in rising temperature."""
-    lines = []
-    for line in text.splitlines():
-        fields = line.strip().strip('"').split()
-        if fields[:1] in (["vref"], ["icore"]) and len(fields) > 2 and fields[1].isdigit() \
-                and descending(int(fields[1])):
-            line = " ".join(fields[:2] + fields[:1:-1])
-        lines.append(line)
-    return "\n".join(lines)
-
-
-def run_deck(run_dir, name, deck, check=True):
-    """Run one deck in the run folder; return its printout and whether it fell back.
-
-    A failed run fails, and so does a fallback to a transient operating point unless the caller
-    deals with it.
-    """
+def try_deck(run_dir, name, deck):
+    """Run one deck in the run folder; return its printout and the refusal of its log (None
+    when every operating point solved). A failed run fails."""
     (run_dir / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
                             capture_output=True, text=True)
@@ -160,12 +117,19 @@ def run_deck(run_dir, name, deck, check=True):
     (run_dir / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SystemExit(f"trim: ngspice exited with {result.returncode}, see {name}.log")
-    if check:
-        try:
-            check_operating_point(log)
-        except MeasureError as error:
-            raise SystemExit(f"trim: {name}.log: {error}")
-    return result.stdout, TRANSIENT_OP in log
+    try:
+        check_operating_point(log)
+    except MeasureError as error:
+        return result.stdout, f"trim: {name}.log: {error}"
+    return result.stdout, None
+
+
+def run_deck(run_dir, name, deck):
+    """Run one deck and return its printout; a fallback to a transient operating point fails."""
+    printout, refusal = try_deck(run_dir, name, deck)
+    if refusal:
+        raise SystemExit(refusal)
+    return printout
 
 
 def main():
@@ -173,53 +137,55 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     seed = os.environ["SIGNOFF_SEED"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
     temp_min = float(os.environ["SIGNOFF_TEMP_MIN"])
     temp_max = float(os.environ["SIGNOFF_TEMP_MAX"])
     steps = round((temp_max - temp_min) / TEMP_STEP)
     temps = [temp_min + TEMP_STEP * index for index in range(steps + 1)]
-    if temps[-1] != temp_max:
+    if temps[-1] != temp_max or steps < 1:
         raise SystemExit(f"trim: {temp_min:g} to {temp_max:g} C is not a whole number of steps")
-    includes = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                    top=ROOT / "spice" / "madtrim.spice", vdd=vdd, vbp=vdd - 0.31, vbpc=vdd - 0.65)
+    circuit = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                   top=ROOT / "spice" / "madtrim.spice", vdd=vdd, decoder=decoder(vdd))
+    start = NODESET.format(vbp=vdd - 0.31, vbpc=vdd - 0.65)
 
-    # Reading noise at this corner and sample
-    noise_out, _ = run_deck(run_dir, "noise", NOISE_DECK.format(**includes))
     try:
+        # Reading noise at mid-code, at this corner and sample
+        nets = "\n".join(f'echo "opnet {net} $&v(xdut.{net})"' for net in NETS)
+        noise_out = run_deck(run_dir, "noise", NOISE_DECK.format(
+            circuit=CIRCUIT.format(**circuit, position=FIRST_STEP * SUBSTEPS, nodeset=start),
+            icore=ICORE, nets=nets))
         reading_noise = parse_noise(noise_out)
+        solved = nodeset(op_values(noise_out, NETS))
+
+        # Every code at every temperature. Should the sweep's operating point fall back to a
+        # transient one, the sweep is solved once more from the fixed start instead; a second
+        # fallback fails.
+        order = temps if abs(corner_temp - temp_min) <= abs(corner_temp - temp_max) \
+            else temps[::-1]
+        grid_deck = GRID_DECK.format(
+            circuit="{circuit}", icore=ICORE, start=FIRST_STEP * SUBSTEPS,
+            stop=(FIRST_STEP + N_CODES) * SUBSTEPS, temp_first=order[0], temp_last=order[-1],
+            temp_step=order[1] - order[0])
+        grid_out, refusal = try_deck(run_dir, "grid", grid_deck.format(
+            circuit=CIRCUIT.format(**circuit, position=FIRST_STEP * SUBSTEPS, nodeset=solved)))
+        if refusal:
+            grid_out = run_deck(run_dir, "grid_again", grid_deck.format(
+                circuit=CIRCUIT.format(**circuit, position=FIRST_STEP * SUBSTEPS,
+                                       nodeset=start)))
+        grid = parse_grid(grid_out, order, SUBSTEPS, FIRST_STEP)["vref"]
+        curves = {code: [values[order.index(temp)] for temp in temps]
+                  for code, values in grid.items()}
+
+        # The tester's readings at the coldest and the hottest temperature, each with its own
+        # error of the reading noise; the box TC on the noiseless curves
+        cold, hot = noisy_readings(curves, reading_noise, corner, seed)
+        chosen = choose_code(cold, hot, temp_min, temp_max, reading_noise)
+        tc = box_tc_ppm(temps, curves[chosen.code])
+        tc_pretrim = box_tc_ppm(temps, curves[MID_CODE])
     except TrimError as error:
         raise SystemExit(f"trim: {error}")
 
-    # Code by temperature sweep
-    includes["saved_nets"] = " ".join(f"v(xdut.{net})" for net in NETS)
-    deck = dict(includes, trim_sources=trim_sources())
-    sweep_out, fell_back = run_deck(run_dir, "trim", DECK.format(
-        **deck, nodeset=NODESET.format(**includes), sweeps=sweeps(vdd, temp_min, temp_max)),
-        check=False)
-
-    # The log cannot tell which sweep fell back to a transient operating point, so after a
-    # fallback every code is run again on its own, started from its neighbour's solution; a
-    # fallback there fails
-    if fell_back:
-        printouts = []
-        for code in SWEEP_ORDER:
-            start = len(temps) - 1 if descending(code) else 0
-            printout, _ = run_deck(run_dir, f"trim_code{code}", DECK.format(
-                **deck, nodeset=neighbour_nodeset(sweep_out, code, start),
-                sweeps=sweeps(vdd, temp_min, temp_max, [code])))
-            printouts.append(printout)
-        sweep_out = "\n".join(printouts)
-
-    # Trim on noisy readings, box TC on the noiseless sweep
-    try:
-        vrefs = parse_sweep(ascending_output(sweep_out), temps)
-        cold, hot = noisy_readings(vrefs, reading_noise, corner, seed)
-        chosen = choose_code(cold, hot, temps[0], temps[-1], reading_noise)
-        tc = box_tc_ppm(temps, vrefs[chosen.code])
-        tc_pretrim = box_tc_ppm(temps, vrefs[MID_CODE])
-    except TrimError as error:
-        raise SystemExit(f"trim: {error}")
-
-    trimmed = vrefs[chosen.code]
+    trimmed = curves[chosen.code]
     print(f"code = {chosen.code}")
     print(f"tc_ppm = {tc:.4f}")
     print(f"tc_met = {1 if tc <= TC_LIMIT else 0}")

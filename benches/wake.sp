@@ -72,9 +72,10 @@ tran 0.5u 2.051m
 wrdata p1ms.txt v(vrefp)
 echo "case p1ms p1ms.txt 1.051e-3"
 
-* 100 ms pulse, released at 100.051 ms; a coarser step keeps the run short
+* 100 ms pulse, released at 100.051 ms; steps of at most 10 us keep the run short, and the
+* release is a breakpoint from which ngspice steps finely again
 alter @vshape[pwl] = [ 0 0 40u 0 50u 1 100.05m 1 100.051m 0 ]
-tran 2u 101.051m
+tran 2u 101.051m 0 10u
 wrdata p100ms.txt v(vrefp)
 echo "case p100ms p100ms.txt 100.051e-3"
 .endc

@@ -156,6 +156,6 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
      - tt: line sensitivity 0.67 %/V against the 0.5 %/V stretch.
      - minor
      - With N2's drain held from D3 and N3 saturated, the core current follows the supply
-       less; 0.43 %/V at tt on the extracted core.
+       less; 0.45 %/V at tt on the extracted core.
      - reported row ``line_sensitivity_stretch``
 

@@ -1,4 +1,4 @@
-"""Reads the code-by-temperature DC sweep that the trim bench prints."""
+"""Reads the code-by-temperature DC sweeps that the trim bench prints."""
 import math
 import random
 import re
@@ -7,14 +7,130 @@ from madtrim.measure import MAX_CORE_CURRENT, MIN_CORE_CURRENT
 from madtrim.trim import N_CODES, TrimError
 
 _LINE = re.compile(r"^(vref|icore) (\d+) (.*)$")
+_GRID = re.compile(r"^grid (\S+) (.*)$")
+_NET = re.compile(r"^opnet (\S+) (.*)$")
 
 
-def parse_sweep(text, temps):
+def gray(index):
+    """The code set at step `index` of a sweep in Gray order (one segment changes a step)."""
+    return index ^ (index >> 1)
+
+
+def gray_index(code):
+    """The sweep step at which `code` is set: the inverse of gray()."""
+    index, shifted = code, code >> 1
+    while shifted:
+        index ^= shifted
+        shifted >>= 1
+    return index
+
+
+def _check_currents(vrefs, currents, temps):
+    """Refuse every point whose core current is outside the working range."""
+    for code in sorted(vrefs):
+        for temp, current in zip(temps, currents[code]):
+            if current < MIN_CORE_CURRENT:
+                raise TrimError(
+                    f"code {code} at {temp:g} C: core current {current * 1e9:.3g} nA, "
+                    f"the reference is not running")
+            if current > MAX_CORE_CURRENT:
+                raise TrimError(
+                    f"code {code} at {temp:g} C: core current {current * 1e9:.3g} nA, "
+                    f"the loop is on its high-current solution")
+
+
+def parse_grid(text, temps, substeps, first_step, extra=()):
+    """Return {kind: {code: [value per temp]}} from the lines 'grid KIND v0 v1 ...' of one
+    nested DC sweep: the source idx runs fastest, from first_step * substeps through one whole
+    cycle of 64 steps in steps of 1, and the temperature steps through temps.
+
+    Point k * substeps of a cycle sets code gray(k mod 64); the points between move one
+    segment's switch from one code to the next. Kinds are vref, icore and those of `extra`
+    (node voltages, say). The idx line and one line of each kind must appear once with one value per point, idx must sit on its step at every code, and every
+    code must carry core current; anything else is refused.
+    """
+    cycle = N_CODES * substeps + 1
+    rows = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = _GRID.match(line.strip().strip('"'))
+        if not match:
+            continue
+        kind = match.group(1)
+        if kind not in ("idx", "vref", "icore", *extra):
+            raise TrimError(f"line {number}: grid {kind} was not asked for")
+        if kind in rows:
+            raise TrimError(f"line {number}: second grid {kind} line")
+        try:
+            values = [float(field) for field in match.group(2).split()]
+        except ValueError:
+            raise TrimError(f"line {number}: unreadable grid {kind} values") from None
+        if len(values) != cycle * len(temps):
+            raise TrimError(
+                f"line {number}: grid {kind} has {len(values)} values, "
+                f"expected {cycle * len(temps)}")
+        if not all(math.isfinite(value) for value in values):
+            raise TrimError(f"line {number}: grid {kind} has a non-finite value")
+        rows[kind] = values
+
+    missing = [kind for kind in ("idx", "vref", "icore", *extra) if kind not in rows]
+    if missing:
+        raise TrimError(f"no grid {' or '.join(missing)} line")
+    tables = {kind: {} for kind in ("vref", "icore", *extra)}
+    for index, temp in enumerate(temps):
+        for offset in range(N_CODES):
+            point = index * cycle + offset * substeps
+            position = (first_step + offset) * substeps
+            if abs(rows["idx"][point] - position) > 1e-6:
+                raise TrimError(
+                    f"grid at {temp:g} C: point {point} sits at idx {rows['idx'][point]:g}, "
+                    f"not on step {first_step + offset}")
+            code = gray((first_step + offset) % N_CODES)
+            for kind in tables:
+                tables[kind].setdefault(code, []).append(rows[kind][point])
+    _check_currents(tables["vref"], tables["icore"], temps)
+    return tables
+
+
+def op_values(text, nets):
+    """{net: V} from the lines 'opnet NET V' of a solved operating point.
+
+    Every net must appear once with a finite value; anything else is refused.
+    """
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = _NET.match(line.strip().strip('"'))
+        if not match:
+            continue
+        net = match.group(1)
+        if net not in nets:
+            raise TrimError(f"line {number}: net {net} was not asked for")
+        if net in values:
+            raise TrimError(f"line {number}: second value of net {net}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise TrimError(f"line {number}: unreadable value of net {net}") from None
+        if not math.isfinite(value):
+            raise TrimError(f"line {number}: non-finite value of net {net}")
+        values[net] = value
+    missing = [net for net in nets if net not in values]
+    if missing:
+        raise TrimError(f"no operating-point value of net(s) {missing}")
+    return values
+
+
+def nodeset(values, prefix="xdut."):
+    """A .nodeset line that starts each net of {net: V} at its value."""
+    return ".nodeset " + " ".join(f"v({prefix}{net})={value:.6g}" for net, value in values.items())
+
+
+def parse_sweep(text, temps, codes=range(N_CODES)):
     """Return {code: [vref per temp]} from lines 'vref CODE v0 v1 ...' and 'icore CODE i0 i1 ...'.
 
-    Every code must appear once in each kind, with one value per temperature, and every
-    point must carry core current; anything else is refused.
+    Every code of `codes` must appear once in each kind, with one value per temperature, no
+    other code may appear, and every point must carry core current; anything else is refused.
     """
+    codes = set(codes)
     columns = {"vref": {}, "icore": {}}
     for number, line in enumerate(text.splitlines(), start=1):
         match = _LINE.match(line.strip().strip('"'))
@@ -23,6 +139,8 @@ def parse_sweep(text, temps):
         kind, code, rest = match.group(1), int(match.group(2)), match.group(3)
         if code >= N_CODES:
             raise TrimError(f"line {number}: code {code} is outside 0..{N_CODES - 1}")
+        if code not in codes:
+            raise TrimError(f"line {number}: code {code} was not swept")
         if code in columns[kind]:
             raise TrimError(f"line {number}: second {kind} line for code {code}")
         try:
@@ -38,20 +156,11 @@ def parse_sweep(text, temps):
         columns[kind][code] = values
 
     for kind, table in columns.items():
-        missing = [code for code in range(N_CODES) if code not in table]
+        missing = [code for code in sorted(codes) if code not in table]
         if missing:
             raise TrimError(f"no {kind} line for code(s) {missing}")
 
-    for code in range(N_CODES):
-        for temp, current in zip(temps, columns["icore"][code]):
-            if current < MIN_CORE_CURRENT:
-                raise TrimError(
-                    f"code {code} at {temp:g} C: core current {current * 1e9:.3g} nA, "
-                    f"the reference is not running")
-            if current > MAX_CORE_CURRENT:
-                raise TrimError(
-                    f"code {code} at {temp:g} C: core current {current * 1e9:.3g} nA, "
-                    f"the loop is on its high-current solution")
+    _check_currents(columns["vref"], columns["icore"], temps)
     return columns["vref"]
 
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from madtrim.sweep import parse_noise, parse_sweep, noisy_readings
+from madtrim.sweep import (gray, gray_index, nodeset, noisy_readings, op_values, parse_grid,
+                           parse_noise, parse_sweep)
 from madtrim.trim import TrimError
 
 TEMPS = [0.0, 35.0, 70.0]
@@ -123,27 +124,131 @@ def test_readings_repeat_per_corner_and_seed():
     assert noisy_readings(flat_sweep(), 1e-3, "tt", "") != draw
 
 
-# The trim bench sweeps odd codes from hot to cold
+# Gray order and the nested grid sweep
 
-def test_trim_bench_puts_descending_sweeps_in_rising_temperature():
+def test_gray_order_changes_one_bit_a_step_and_inverts():
+    assert [gray(step) for step in range(8)] == [0, 1, 3, 2, 6, 7, 5, 4]
+    assert gray(21) == 31 and gray(63) == 32
+    for step in range(64):
+        assert gray_index(gray(step)) == step
+        assert bin(gray(step) ^ gray((step + 1) % 64)).count("1") == 1
+
+
+SUB = 2
+FIRST = 21
+
+
+def grid_text(temps=(0.0, 70.0), dead=None, garble=None, offstep=False, drop=None, extra=""):
+    """A nested sweep's printout: VREF = 0.3 V + 1 mV per code + 0.1 mV per C, icore 5 nA."""
+    kinds = {"idx": [], "vref": [], "icore": [], "d1": []}
+    for temp in temps:
+        for point in range(64 * SUB + 1):
+            position = FIRST * SUB + point
+            step, part = divmod(position, SUB)
+            code = gray(step % 64)
+            kinds["idx"].append(position + (0.5 if offstep and point == 4 * SUB else 0))
+            kinds["vref"].append(0.3 + 1e-3 * code + 1e-4 * temp + (0.05 if part else 0))
+            kinds["icore"].append(30e-12 if code == dead else 5e-9)
+            kinds["d1"].append(0.39 + 1e-4 * code)
+    lines = []
+    for kind, values in kinds.items():
+        if kind == drop:
+            continue
+        text = " ".join(f"{value:.9g}" for value in values)
+        if kind == garble:
+            text = text.replace(" ", " x", 1)
+        lines.append(f'"grid {kind} {text}"')
+    return "\n".join(lines) + extra
+
+
+def test_grid_known_answer_in_both_temperature_orders():
+    for temps in ([0.0, 70.0], [70.0, 0.0]):
+        tables = parse_grid(grid_text(temps), temps, SUB, FIRST, ["d1"])
+        assert sorted(tables["vref"]) == list(range(64))
+        hot = temps.index(70.0)
+        # Code 13 at 70 C: 0.3 + 0.013 + 0.007; points between steps (+50 mV) are not read
+        assert tables["vref"][13][hot] == pytest.approx(0.320)
+        assert tables["vref"][13][1 - hot] == pytest.approx(0.313)
+        assert tables["d1"][40] == pytest.approx([0.394, 0.394])
+
+
+@pytest.mark.parametrize("kwargs, match", [
+    (dict(dead=9), "not running"),
+    (dict(garble="vref"), "unreadable"),
+    (dict(offstep=True), "not on step"),
+    (dict(drop="idx"), "no grid idx"),
+    (dict(drop="d1"), "no grid d1"),
+    (dict(extra='\n"grid vref 0.3"'), "second grid vref"),
+    (dict(extra='\n"grid d2 0.3"'), "not asked for"),
+    (dict(temps=(0.0,)), "expected 258"),
+])
+def test_grid_refusals(kwargs, match):
+    with pytest.raises(TrimError, match=match):
+        parse_grid(grid_text(**kwargs), [0.0, 70.0], SUB, FIRST, ["d1"])
+
+
+def test_grid_of_nothing_is_refused():
+    with pytest.raises(TrimError, match="no grid"):
+        parse_grid("", [0.0, 70.0], SUB, FIRST)
+
+
+def test_sweep_of_some_codes():
+    text = '"vref 5 0.30 0.31 0.32"\n"icore 5 5e-9 5e-9 5e-9"'
+    assert parse_sweep(text, TEMPS, [5]) == {5: pytest.approx([0.30, 0.31, 0.32])}
+    with pytest.raises(TrimError, match=r"no vref line for code\(s\) \[31\]"):
+        parse_sweep(text, TEMPS, [5, 31])
+    with pytest.raises(TrimError, match="not swept"):
+        parse_sweep(text, TEMPS, [31])
+
+
+# Operating-point nets and the start they give
+
+def test_op_values_and_nodeset():
+    text = '"opnet g 0.130904"\nother line\n"opnet d1 0.394156"'
+    values = op_values(text, ["g", "d1"])
+    assert values == {"g": pytest.approx(0.130904), "d1": pytest.approx(0.394156)}
+    assert nodeset(values) == ".nodeset v(xdut.g)=0.130904 v(xdut.d1)=0.394156"
+
+
+@pytest.mark.parametrize("text, match", [
+    ('"opnet g 0.13"', r"net\(s\) \['d1'\]"),
+    ('"opnet g 0.13"\n"opnet d1 0.3x"', "unreadable"),
+    ('"opnet g 0.13"\n"opnet d1 nan"', "non-finite"),
+    ('"opnet g 0.13"\n"opnet g 0.14"\n"opnet d1 0.3"', "second"),
+    ('"opnet g 0.13"\n"opnet x 0.1"\n"opnet d1 0.3"', "not asked for"),
+    ("", "no operating-point value"),
+])
+def test_op_value_refusals(text, match):
+    with pytest.raises(TrimError, match=match):
+        op_values(text, ["g", "d1"])
+
+
+# The trim bench's pin decoder, evaluated as ngspice evaluates it
+
+def decoder_pins(expressions, idx):
+    pins = {}
+    for line in expressions.splitlines():
+        if line.startswith("bpin"):
+            name, rest = line.split(" v = ")
+            value = eval(rest.replace("v(idx)", repr(float(idx))),
+                         {"floor": math.floor, "abs": abs, "min": min})
+            pins[int(name.split()[0][4:])] = value
+    return pins
+
+
+def test_trim_bench_decoder_sets_gray_codes_and_ramps_one_pin():
     sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
     import trim_bench
-    text = '"vref 0 0.30 0.31 0.32"\n"vref 1 0.42 0.41 0.40"\n"icore 1 6e-9 5e-9 4e-9"'
-    lines = trim_bench.ascending_output(text).splitlines()
-    assert lines[0].strip('"') == "vref 0 0.30 0.31 0.32"
-    assert lines[1] == "vref 1 0.40 0.41 0.42"
-    assert lines[2] == "icore 1 4e-9 5e-9 6e-9"
-    assert trim_bench.ascending_output("vref x 1 2") == "vref x 1 2"
-
-
-def test_trim_bench_restarts_from_the_neighbour_at_the_first_point():
-    sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
-    import trim_bench
-    # Code 3 follows code 1 in Gray order; code 1 swept from hot to cold, so its printout is
-    # reversed, and code 3 starts cold (index 0)
-    lines = [f'"net 1 {net} 0.7 0.5 0.1"' for net in trim_bench.NETS]
-    nodeset = trim_bench.neighbour_nodeset("\n".join(lines), 3, 0)
-    assert nodeset.startswith(".nodeset ")
-    assert "v(xdut.g)=0.1" in nodeset and "0.7" not in nodeset
-    with pytest.raises(SystemExit):
-        trim_bench.neighbour_nodeset("\n".join(lines[1:]), 3, 0)
+    text = trim_bench.decoder(1.2)
+    sub = trim_bench.SUBSTEPS
+    for step in (0, 1, 21, 42, 63, 64, 85):
+        pins = decoder_pins(text, step * sub)
+        code = sum(1 << bit for bit, level in pins.items() if level == pytest.approx(1.2))
+        assert code == gray(step % 64)
+        assert all(level == pytest.approx(0) or level == pytest.approx(1.2)
+                   for level in pins.values())
+    # Half-way from step 31 (code 16) to step 32 (code 48) only pin 5 moves, to 1.2 * 5/8
+    pins = decoder_pins(text, 31 * sub + sub // 2)
+    assert pins[5] == pytest.approx(1.2 * 0.5 / 0.8)
+    assert pins[4] == pytest.approx(1.2) and pins[0] == pytest.approx(0)
+    assert trim_bench.gray_index(trim_bench.MID_CODE) == trim_bench.FIRST_STEP
