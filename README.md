@@ -1,67 +1,82 @@
 # Madtrim
 
-Madtrim is a nanowatt MOS-only voltage reference with a digitally trimmed temperature coefficient. It is a hard macro on IHP SG13G2 for the duty-cycled sensor ADC of a medical implant, built from sg13_lv devices only. It runs from 1.08 to 1.32 V over 0 to 70 C, draws about 54 nA at tt, holds about 0.41 V on a 2 pF load, and its temperature coefficient is trimmed once at test by a 6-bit code on static pins.
+Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coefficient, a hard macro on IHP SG13G2 built from sg13_lv devices for the duty-cycled sensor ADC of a medical implant. It runs from 1.08 to 1.32 V over 0 to 70 C, draws about 55 nA at tt, holds about 0.40 V on a 2 pF load, and its temperature coefficient is trimmed once at test with a 6-bit code on static pins.
 
 ```
- VDD ──┬──────────────── madtrim_pd: header (open in PD) ────── VDDI ──────────────────────┐
-       │                                                                                   │
-       │        madtrim_mirror: PMOS units and cascodes, cascode bias, N2 cascode          │
-       │           I_C (diode)       I_C              I_C                 4 I_C            │
-       │              │               │                │                    │
- madtrim_startup      │          D1 ──┤ madtrim_shift  │                    │
-  sense through a     │               │ (follower      │                    │
-  cascode copy;       │               │  D1 → G)       │                    │
-  kick VBP and VBPC   N2 x8 ── X ── N4 (triode)    N1 x1        N3 ── GS       madtrim_load ── VREF ── 2 pF
-  into GS             madtrim_pair: pair gate G, weak inversion;               103 unit NMOS,
+ VDD ──┬──────────────── madtrim_pd: header (open in PD) ────── VDDI ──────────────────────────┐
+       │                                                                                       │
+       │        madtrim_mirror: PMOS units and cascodes, cascode bias, N2 cascode gated from D3 │
+       │           I_C (diode)       I_C              I_C                  4 I_C               │
+       │              │               │                │                     │
+ madtrim_startup      │          D1 ──┤ madtrim_shift  ├── D3                │
+  sense through a     │               │ (followers     │   (N3 follower      │
+  cascode copy;       │               │  D1 → G)       │    D3 → GS)         │
+  kick VBP into D3,   N2 x8 ── X ── N4 (triode)    N1 x1        N3 ── GS       madtrim_load ── VREF ── 2 pF
+  pull VBPC into GS   madtrim_pair (drawn): pair gate G, weak inversion;       104 unit NMOS (drawn),
        │              self-cascode N3 and N4 sets I_C                          6 segments, TRIM5..0
  PD ───┴── madtrim_pd: inverter, VDDI discharge, VBPC clamp, start-up hold
- VSS ─────────────────────────────────────────────────────────────────────────────────────────
+ VSS ─────────────────────────────────────────────────────────────────────────────────────────────
 ```
 
 ## Results
 
-Every figure below is from the schematic (kit device models with junction areas and estimated wire loads), taken from one `signoff run signoff/madtrim.toml` of `.ci/run` on a clean clone of this version on 2026-12-24 (its `spec/values.csv`). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Nothing has been drawn or extracted yet. The run ended SIGNOFF OPEN, with the two unmet rows in `signoff/pending`.
+The extracted figures come from the `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit 458d954 (2026-12-24). In that run madtrim_pair and madtrim_load are simulated from the extraction of their layout (capacitance only) and the other blocks from their schematic. The schematic figures come from `signoff run runs/schematic_view.toml` on the same commit, which runs the same benches with every block from its schematic. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Each cell gives tt / slow_cold / fast_hot, and a dash marks a corner where the row is not run. The main configuration ended SIGNOFF OPEN, with the unmet rows in `signoff/pending`.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| VREF at code 31 | 0.27 to 0.45 V (tt), 0.22 to 0.55 V | 0.404 V | 0.453 V | 0.366 V | func |
-| TC after trim, 0 to 70 C | 60 ppm/C | 16.1 | 5.7 | **103.5, unmet** | trim |
-| Trim yield, 20 seeds | 0.9 | 1.0 (10 to 44 ppm/C, codes 19 to 52) | | | trim |
-| TC at code 31 (reported) | | 60.3 ppm/C | 155 ppm/C | 263 ppm/C | trim |
-| VREF at the trimmed code (reported) | | 0.410 V | 0.469 V | 0.340 V | trim |
-| Line sensitivity, 1.08 to 1.32 V, worst of codes 0, 31, 63 | 1.5 %/V (0.5 %/V stretch at tt) | 0.67 | 0.51 | 1.19 | line |
-| Lowest supply meeting 1.5 %/V | 1.08 V at slow_cold | | 0.91 V | | line |
-| Supply current | 100 nA at tt (60 nA stretch) | 54.0 nA | 41.7 nA | 75.2 nA | power |
-| Power-down current | 1 nA at fast_hot (own row) | 0.027 nA | 0.006 nA | 0.36 nA | power |
-| VREF in power-down | 50 mV (own row) | below 1 uV | below 1 uV | below 1 uV | power |
-| Settling to 1 mV after a 10 us ramp | 500 us | 102 us | 113 us | 83 us | startup |
-| Settling to 1 mV after PD release, worst case | 500 us | 139 us | 170 us | 80 us | wake |
-| VREF after a 1 ms ramp | 0.22 to 0.55 V | 0.404 V | 0.453 V | 0.366 V | slowramp |
-| Output noise, 0.1 Hz to 1 kHz (.noise estimate, reported) | | 361 uV rms | | | noise |
-| Model against extracted transistors | 0.3 mV | not built | | | model |
-| Return ratio of the self-biased loop at DC | below 1 (own row) | 0.80 | 0.81 | 0.75 | loop |
-| Phase margin of the N1 and follower loop | 45 deg (own row) | 58 deg | 65 deg | 60 deg | loop |
-| Worst V_DS margin of the pair and the cascoded devices | 0 mV (own row) | | 8.0 mV | 4.5 mV | margin |
-| Off-state current into core nodes | 5 pA at fast_hot (own row) | | | 3.6 pA | leak |
-| VREF shift from the trim switches, codes 0, 31, 63 | 0.1 mV at fast_hot (own row) | | | 0.051 mV | switches |
+| Row | Limit | Extracted core | Schematic |
+|---|---|---|---|
+| VREF at code 31 (V) | 0.22 to 0.55 (0.27 to 0.45 at tt) | 0.399 / 0.446 / 0.360 | 0.399 / 0.446 / 0.361 |
+| TC after trim, 0 to 70 C, box method (ppm/C) | 60 | 13.2 / 8.4 / 30.7 | 13.2 / 8.3 / 30.9 |
+| Trim yield, 20 mismatch seeds at 60 ppm/C | 0.9 at tt (own rows at the other corners) | 1.0 / 1.0 / 1.0 | 1.0 / 1.0 / 1.0 |
+| TC after trim over the 20 seeds (ppm/C) | | 8.4 to 18.1 / 3.6 to 13.0 / 26.0 to 40.7 | 8.3 to 17.0 / 2.9 to 19.7 / 25.8 to 40.2 |
+| TC at code 31 (ppm/C, reported) | | 25 / 70 / 213 | 25 / 70 / 214 |
+| VREF at the trimmed code, 0 to 70 C mean (V, reported) | | 0.397 / 0.451 / 0.339 | 0.397 / 0.451 / 0.339 |
+| Line sensitivity, 1.08 to 1.32 V, worst of codes 0, 31, 63 (%/V) | 1.5 (0.5 at tt, stretch) | 0.45 / 0.37 / 1.00 | 0.45 / 0.37 / 1.01 |
+| Lowest supply meeting 1.5 %/V (V) | 1.08 at slow_cold | – / 0.84 / – | – / 0.84 / – |
+| Supply current (nA) | 100 at tt (60, stretch) | 54.7 / 40.7 / **74.3, stretch missed** | 54.7 / 40.7 / 74.3 |
+| Power-down current (nA) | 1 at fast_hot (own row) | 0.039 / 0.003 / 0.349 | 0.040 / 0.003 / 0.354 |
+| VREF in power-down (mV) | 50 (own row) | below 0.001 at every corner | below 0.001 at every corner |
+| Settling to 1 mV after a 10 us supply ramp (us) | 500 | 149 / 316 / 91 | 80 / 254 / 102 |
+| Settling to 1 mV after PD release, worst case (us) | 500 | 143 / 212 / 104 | 144 / 211 / 109 |
+| VREF peak above its final value on PD release (mV, reported) | | 214 / 82 / 323 | 186 / 55 / 297 |
+| VREF after a 1 ms supply ramp (V) | 0.22 to 0.55 | 0.399 / 0.446 / 0.360 | 0.399 / 0.446 / 0.361 |
+| Output noise, 0.1 Hz to 1 kHz, `.noise` (uV rms, reported) | | 391 / – / – | 391 / – / – |
+| Model against the extracted transistors (mV) | 0.3 | **not built** | |
+| Return ratio of the self-biased loop at its working point | below 1 (own row) | 0.805 / 0.824 / 0.772 | 0.805 / 0.824 / 0.772 |
+| Highest return of the self-biased loop above 30 nA | 0.5 (own row) | **0.61 / 0.58 / 0.65, unmet** | 0.61 / 0.58 / 0.65 |
+| Phase margin, N1 follower loop (deg) | 45 (own row) | 59.2 / 63.7 / 75.1 | 54.0 / 57.1 / 68.8 |
+| Phase margin, N3 follower loop (deg) | 45 (own row) | 55.4 / 59.7 / 57.8 | 59.0 / 62.9 / 62.4 |
+| Worst V_DS margin over 20 mismatch seeds (mV) | 0 (own row) | – / 15.5 / 10.1 | – / 16.6 / 1.4 |
+| Off-state current into core nodes (pA) | 5 at fast_hot (own row) | – / – / 0.59 | – / – / 0.59 |
+| VREF shift from the trim switches, codes 0, 31, 63 (mV) | 0.1 at fast_hot (own row) | – / – / 0.060 | – / – / 0.061 |
 
-The trim range was sized on transistors: the zero-slope code is 26 at tt, 15 at slow_cold and 46 at fast_hot, and 17 to 37 over 20 mismatch seeds at tt in the recorded run (`runs/trim-range.md`, before the last power-down change). The seeds of the CI run above gave codes 19 to 52. What is not met is listed in `signoff/pending`: the trimmed TC at fast_hot, where the self-cascode's current has curvature that a linear trim leaves behind (three attempts in `runs/attempts/`), the model, the drawn core, the planted faults, the crossings and the datasheet.
+The zero-slope code is 33 at tt, 25 at slow_cold and 44 at fast_hot. Over 20 seeds the mean code ±3 sigma spans 17.7 to 48.7 at tt, 7.5 to 43.2 at slow_cold and 30.2 to 58.3 at fast_hot, inside codes 4 to 59 with 0.7 codes to spare at fast_hot (`runs/trim-range.md`). The drawn cells' own rows are in the Layout section.
+
+What is not met, also listed in `signoff/pending`:
+- The highest return of the self-biased loop above 30 nA is 0.58 to 0.65 against 0.5. The loop has one solution at every corner, and its return falls smoothly from 1 at the working point and passes 0.5 near 48 nA.
+- The supply current at fast_hot is 74 nA, over the 60 nA budget row, which is reported only.
+- The Verilog-A model and its row, the two planted circuit faults and the datasheet are not built yet.
 
 ## How it works
 
-A self-biased current source makes a current I_C proportional to the NMOS specific current. The pair N1 and N2 (1 to 8, both in weak inversion) puts U_T ln 8 across N4, the triode half of the self-cascode N3 and N4, and the self-cascode turns that voltage into I_C of about 6 nA at tt. The PMOS mirror feeds I_C to the three core branches and 4 I_C to the load, a diode-connected stack of unit NMOS. Because the load's current follows the specific current, its inversion level, and so the slope of VREF over temperature, is set by size ratios alone. The trim code shorts binary segments of the stack, which changes the load's W/L and moves the slope through zero, as in "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature Coefficient" (Luong, 2014, sections 4.3 to 4.6).
+A self-biased current source makes a current I_C that follows the NMOS specific current. The pair N1 and N2 (1 to 8, both in weak inversion) puts U_T ln 8 across N4, the triode half of the self-cascode N3 and N4, and the self-cascode turns that voltage into I_C of about 5 nA at tt. The PMOS mirror feeds I_C to the three core branches and 4 I_C to the load, a diode-connected stack of unit NMOS. Because the load's current follows the specific current, its inversion level, and so the slope of VREF over temperature, is set by size ratios alone. The trim code shorts binary segments of the stack, which changes the load's W/L and moves the slope through zero, as in "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature Coefficient" (Luong, 2014, sections 4.3 to 4.6).
 
-Each block is one hand-written SPICE file in `spice/`, with the reason for each size beside the device. The load netlist is generated by `spice/madtrim_load.py` (`make load`).
+Two devices of the core must stay saturated although their gate sits at their own drain in a plain diode connection: N1 and N3. Each has its drain lifted above its gate by a follower in madtrim_shift. N1's follower is a long, narrow stack whose V_GS moves only about 25 mV from 0 to 70 C, so N1's drain follows the pair gate and little else. N3's follower lifts N3's drain D3 to 6 U_T or more at ff, 70 C, and D3 also gates the N2 cascode, so N2's drain moves with N3's. Each follower forms a small feedback loop with its device, compensated by a MIM capacitor on the drain node. Without these shifts the core current bent up above 40 C at ff and left 104 ppm/C after trim.
 
-| Cell | Contents |
-|---|---|
-| madtrim_pair | N1 and N2 (units of two 4-finger 0.5/10 um devices in series), N3 and N4 (series units of 0.5/5 um) |
-| madtrim_shift | minimum-length follower that closes N1's diode connection above its gate, its sink, and the 10x10 um MIM capacitor that compensates that loop |
-| madtrim_mirror | PMOS mirror and output cascodes, their bias, the N2 cascode and its bias diode, 75 fF on the cascode gate |
-| madtrim_load | 40 fixed units of 0.5/1.2 um and segments of 32, 16, 8, 4, 2 and 1 units, each with its switch |
-| madtrim_startup | start-up that senses core current through a cascode copy and, until it sees it, pulls the mirror gate and the cascode gate into the self-cascode gate |
-| madtrim_pd | PD inverter, supply header, VDDI discharge, cascode-gate clamp to VDDI and the switch of the cascode-bias sink |
-| madtrim | top, connects the blocks and adds estimated wire loads |
+Each block is one hand-written SPICE file in `spice/`, with the reason for each size beside the device. The load netlist is generated by `spice/madtrim_load.py` (`make load`), which also writes the switches bench's reference copies.
+
+| Cell | Contents | Drawn |
+|---|---|---|
+| madtrim_pair | N1 and N2 (units of two 4-finger 0.5/10 um devices in series), N3 and N4 (series units of 0.5/5 um), dummies | yes |
+| madtrim_shift | N1 follower (four 0.15/10 um in series) and its sink, N3 follower (two 0.5/10 um) and its diode sink, 8.5 x 8.5 um MIM on D1 and 10 x 10 um MIM on D3 | no |
+| madtrim_mirror | PMOS mirror and output cascodes, their bias, the N2 cascode, 75 fF on the cascode gate | no |
+| madtrim_load | 41 fixed units of 0.5/1.4 um and segments of 32, 16, 8, 4, 2 and 1 units, each with its switch | yes |
+| madtrim_startup | start-up that senses core current through a cascode copy and, until it sees it, kicks the mirror gate into D3 and pulls the cascode gate into GS | no |
+| madtrim_pd | PD inverter, supply header, VDDI discharge, cascode-gate clamp to VDDI and the switch of the cascode-bias sink | no |
+| madtrim | top, connects the blocks and adds estimated wire loads between the blocks that are not drawn | no |
+
+### Current budget
+
+At tt, 27 C the supply current is 54.7 nA at I_C of about 5 nA. The three core branches (N1, N2, N3) take I_C each, and the cascode-bias sink takes I_C as well (5.9 nA, because it is gated from the pair gate like N1). The start-up sense takes about 3.4 nA, the N1 follower's sink 5.3 nA, the N3 follower's sink about I_C, and the load 4 I_C. At fast_hot the same branches draw 74.3 nA, over the 60 nA budget row, which is reported only.
 
 ## Pins
 
@@ -69,33 +84,52 @@ Each block is one hand-written SPICE file in `spice/`, with the reason for each 
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | ground and substrate |
-| VREF | output | reference, about 0.41 V at tt, up to 2 pF |
+| VREF | output | reference, about 0.40 V at tt, up to 2 pF |
 | PD | input, static | 1 turns every branch off and VREF falls to VSS through the load |
 | TRIM0 to TRIM5 | input, static | trim code; a set bit shorts its load segment |
 
+Madtrim has no clocked logic. PD and the trim bits are static pins, and the only gates are the PD inverter and the start-up NOR, drawn as transistors, so there is no logic bench or digital flow.
+
 ## Trim at test
 
-The production procedure is `madtrim/trim.py`. It reads VREF at all 64 codes at 0 C and at 70 C and returns the code with the smallest end-point slope (the lower code on a tie). It refuses a missing code, a reading that is not finite, temperatures in the wrong order and a table that shows a dead reference.
+The production procedure is `madtrim/trim.py`. It reads VREF at all 64 codes at 0 C and at 70 C and fits a quadratic to the end-point slope against code. It returns the code nearest the fit's zero crossing, clamped to 0 or 63 (and flagged) when the crossing lies outside the range. A tester reading averaged over 100 ms carries about 0.2 mV rms of the reference's own noise (0.1 to 10 Hz, `.noise`), against about 0.35 mV of end-point difference a code. In the tests the fit lands within one code of the true zero in every one of 200 fixed-seed draws each way, where picking the smallest reading managed about three in four. The procedure refuses a fit whose rms residual is more than twice what the reading noise explains, a slope that turns back inside the range, a missing code, a reading that is not finite, temperatures in the wrong order and a dead reference.
 
 ```
 python3 -m madtrim.trim table.csv      # temp_c,code,vref_v, 128 lines
 ```
 
-The trim bench runs the same procedure on the whole circuit at every corner and mismatch seed, then sweeps 0 to 70 C in 10 C steps at the chosen code for the box TC.
+It prints the code, its slope in ppm/C against that code's own VREF, the crossing and the clamp flag. One code moves the slope by about 14 ppm/C at tt.
+
+The trim bench (`benches/trim_bench.py`) runs the same procedure on the whole circuit at every corner and mismatch seed. It first measures the output noise from 0.1 to 10 Hz with `.noise` at mid-code, then solves every code at every temperature from 0 to 70 C in 10 C steps in one nested DC sweep that steps through the codes in Gray order. It adds a fixed-seed error of the measured noise to each of the 128 readings at 0 and 70 C, lets the procedure choose, and takes the box TC of the chosen code from the noiseless curve. The zero-slope codes over corners and seeds are recorded in `runs/trim-range.md`.
+
+## Layout
+
+`layout/madtrim_core.py` draws madtrim_pair and madtrim_load with klayout.db and the kit's PCells (`make layout`, into `build/gds/`, which is not committed). The pair's nine units stand in three groups of three rows with N1 in the centre unit, N3 and N4 are interleaved, every matched device points the same way, and every row and group has dummies at its ends and edges, inside a substrate-tie ring with tie rows between the groups. The load's units stand in rows of 16 with dummies at both ends, each segment's switches beside its row and the MSB segment next to VREF. `layout/rules.py` measures LU.b (every part of N+ outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules on both GDS files as part of `make layout`.
+
+| Cell | Size | DRC, LVS | Wiring capacitance, extracted | Own row | tt / slow_cold / fast_hot |
+|---|---|---|---|---|---|
+| madtrim_pair | 69.2 x 85.6 um | clean, match | 296 fF | V_X against U_T ln 8 at the working current, at most 10 % | 6.0 / 5.3 / 7.6 % |
+| madtrim_load | 47.6 x 34.1 um | clean, match | 109 fF | worst VREF step a code against the mean step, at most 0.5 LSB | 0.37 / 0.38 / 0.39 LSB |
+
+The row figures come from `signoff run signoff/madtrim_pair.toml` and `signoff run signoff/madtrim_load.toml` in the same `.ci/run`, both ending SIGNOFF PASS. The wiring capacitance is the sum of the extracted capacitors of each cell's netlist from that extraction.
+
+![madtrim_pair](doc/madtrim_pair.png) ![madtrim_load](doc/madtrim_load.png)
+
+A planted layout fault (`tests/faults/pair_n1_to_x.patch`, N1's lower device drawn onto X like an N2 unit) is caught by LVS in `signoff/madtrim_pair.toml`.
 
 ## Running it
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. The two commands below install the Python test dependency when it is missing and do the rest.
+The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off. The two commands below install the Python dependencies (pytest and the klayout module) when they are missing and do the rest.
 
 ```
-make run     # the whole circuit at tt from a 10 us supply ramp, prints VREF
-make test    # unit tests of the trim procedure and of the bench measurements
+make run     # draws the core, then the whole circuit at tt from a 10 us supply ramp, prints VREF
+make test    # unit tests of the trim procedure, the bench measurements and the rule script
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/madtrim.toml`), which CI runs as well. Only a last line of SIGNOFF PASS is signed off. While items in `signoff/pending` are open it ends with SIGNOFF OPEN. `make trim-range` repeats the trim-range record in `runs/`.
+`make signoff` runs every configuration: `signoff/madtrim.toml` (the whole macro, with the drawn pair and load simulated from their extraction) and `signoff/madtrim_pair.toml` and `signoff/madtrim_load.toml` (DRC, LVS and extraction of each drawn cell with its own row). CI runs the same. While items in `signoff/pending` are open, the main configuration ends with SIGNOFF OPEN. `make trim-range` and `make crossings` repeat the records in `runs/`.
 
 ## Verification
 
-The benches are plain ngspice decks in `benches/`, run by signoff at tt, slow_cold and fast_hot. Every pin is fed through a real source impedance, VREF carries 2 pF of the kit's MIM capacitor, and every DC reading checks that the core carries its own current, because the self-biased loop also solves at a dead and at a strong-inversion point. Figures that need more than a `.meas` are computed by `madtrim/measure.py` and `madtrim/sweep.py`, which have their own tests. The power bench reads VREF in power-down from a DC point with PD asserted.
+The benches are plain ngspice decks in `benches/`, run by signoff at tt, slow_cold and fast_hot. Every pin is fed through a real source impedance, VREF carries 2 pF of the kit's MIM capacitor, and every DC reading checks that the core carries its own current, because the self-biased loop also solves at a dead and at a strong-inversion point. Every bench also fails when ngspice fell back to a transient operating point, which balances nothing. Figures that need more than a `.meas` are computed by `madtrim/measure.py` and `madtrim/sweep.py`, which have their own tests.
 
-The review of the plan and its test for each finding are in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`. What is not met yet is listed in `signoff/pending`.
+The crossings (ff at 70 C and 1.08 V, sf and fs at 27 C, capacitors at wcs with ff transistors and at bcs with ss) were run once outside CI and are recorded in `runs/crossings.md`. The review of the plan and of the first cut, with the test for each finding, is in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`. What is not met yet is listed in `signoff/pending`.
