@@ -139,7 +139,9 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
        in strong inversion; the B1 change alters the loop.
      - minor now
      - One crossing is kept at every corner. The return above 30 nA is 0.58 to 0.65, over
-       the 0.5 of the row, and stays in ``signoff/pending``.
+       the 0.5 of the row, and stays in ``signoff/pending``. A self-cascode at S3/S4 = 1
+       meets it on the schematic (``runs/attempts/selfbias_high_return-2.md``) and waits
+       for the redrawn core.
      - own row ``selfbias_high_return`` (bench ``loopmap``, loop broken at D2)
    * - B7
      - PD release from the long-PD state: VREF peaks at 0.61 to 0.76 V before settling.

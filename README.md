@@ -52,7 +52,7 @@ The extracted figures come from the `signoff run signoff/madtrim.toml` inside `.
 The zero-slope code is 33 at tt, 25 at slow_cold and 44 at fast_hot. Over 20 seeds the mean code ±3 sigma spans 17.7 to 48.7 at tt, 7.5 to 43.2 at slow_cold and 30.2 to 58.3 at fast_hot, inside codes 4 to 59 with 0.7 codes to spare at fast_hot (`runs/trim-range.md`). The drawn cells' own rows are in the Layout section.
 
 What is not met, also listed in `signoff/pending`:
-- The highest return of the self-biased loop above 30 nA is 0.58 to 0.65 against 0.5. The loop has one solution at every corner, and its return falls smoothly from 1 at the working point and passes 0.5 near 48 nA.
+- The highest return of the self-biased loop above 30 nA is 0.58 to 0.65 against 0.5. The loop has one solution at every corner, and its return falls smoothly from 1 at the working point and passes 0.5 near 48 nA. Of three attempts recorded in `runs/attempts/`, a self-cascode at S3/S4 = 1 meets the row on the schematic, but it redraws the pair and the load and has not been carried into the drawn core yet.
 - The supply current at fast_hot is 74 nA, over the 60 nA budget row, which is reported only.
 - The Verilog-A model and its row, the two planted circuit faults and the datasheet are not built yet.
 
