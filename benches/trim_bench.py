@@ -72,7 +72,7 @@ echo "readnoise vn $&onoise_total"
 # end next to the corner's temperature, where the noise run solved mid-code, so that the
 # sweep's one operating point starts from that solution.
 SUBSTEPS = 10
-FIRST_STEP = 21   # gray(21) = 31, mid-code
+FIRST_STEP = gray_index(MID_CODE)
 
 GRID_DECK = """Madtrim trim sweep
 {circuit}
@@ -162,17 +162,17 @@ def main():
         # fallback fails.
         order = temps if abs(corner_temp - temp_min) <= abs(corner_temp - temp_max) \
             else temps[::-1]
-        grid_deck = GRID_DECK.format(
-            circuit="{circuit}", icore=ICORE, start=FIRST_STEP * SUBSTEPS,
-            stop=(FIRST_STEP + N_CODES) * SUBSTEPS, temp_first=order[0], temp_last=order[-1],
-            temp_step=order[1] - order[0])
-        grid_out, refusal = try_deck(run_dir, "grid", grid_deck.format(
-            circuit=CIRCUIT.format(**circuit, position=FIRST_STEP * SUBSTEPS, nodeset=solved)))
+        sweep = dict(icore=ICORE, start=FIRST_STEP * SUBSTEPS,
+                     stop=(FIRST_STEP + N_CODES) * SUBSTEPS, temp_first=order[0],
+                     temp_last=order[-1], temp_step=order[1] - order[0])
+        grid_out, refusal = try_deck(run_dir, "grid", GRID_DECK.format(
+            circuit=CIRCUIT.format(**circuit, position=FIRST_STEP * SUBSTEPS, nodeset=solved),
+            **sweep))
         if refusal:
-            grid_out = run_deck(run_dir, "grid_again", grid_deck.format(
-                circuit=CIRCUIT.format(**circuit, position=FIRST_STEP * SUBSTEPS,
-                                       nodeset=start)))
-        grid = parse_grid(grid_out, order, SUBSTEPS, FIRST_STEP)["vref"]
+            grid_out = run_deck(run_dir, "grid_again", GRID_DECK.format(
+                circuit=CIRCUIT.format(**circuit, position=FIRST_STEP * SUBSTEPS, nodeset=start),
+                **sweep))
+        grid = parse_grid(grid_out, order, SUBSTEPS, FIRST_STEP)
         curves = {code: [values[order.index(temp)] for temp in temps]
                   for code, values in grid.items()}
 

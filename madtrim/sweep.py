@@ -6,8 +6,8 @@ import re
 from madtrim.measure import MAX_CORE_CURRENT, MIN_CORE_CURRENT
 from madtrim.trim import N_CODES, TrimError
 
-_LINE = re.compile(r"^(vref|icore) (\d+) (.*)$")
 _GRID = re.compile(r"^grid (\S+) (.*)$")
+_GRID_KINDS = ("idx", "vref", "icore")
 _NET = re.compile(r"^opnet (\S+) (.*)$")
 
 
@@ -39,15 +39,15 @@ def _check_currents(vrefs, currents, temps):
                     f"the loop is on its high-current solution")
 
 
-def parse_grid(text, temps, substeps, first_step, extra=()):
-    """Return {kind: {code: [value per temp]}} from the lines 'grid KIND v0 v1 ...' of one
-    nested DC sweep: the source idx runs fastest, from first_step * substeps through one whole
-    cycle of 64 steps in steps of 1, and the temperature steps through temps.
+def parse_grid(text, temps, substeps, first_step):
+    """Return {code: [vref per temp]} from the lines 'grid KIND v0 v1 ...' (KIND idx, vref or
+    icore) of one nested DC sweep: the source idx runs fastest, from first_step * substeps
+    through one whole cycle of 64 steps in steps of 1, and the temperature steps through temps.
 
     Point k * substeps of a cycle sets code gray(k mod 64); the points between move one
-    segment's switch from one code to the next. Kinds are vref, icore and those of `extra`
-    (node voltages, say). The idx line and one line of each kind must appear once with one value per point, idx must sit on its step at every code, and every
-    code must carry core current; anything else is refused.
+    segment's switch from one code to the next. Each line must appear once with one value per
+    point, idx must sit on its step at every code, and every code must carry core current;
+    anything else is refused.
     """
     cycle = N_CODES * substeps + 1
     rows = {}
@@ -56,7 +56,7 @@ def parse_grid(text, temps, substeps, first_step, extra=()):
         if not match:
             continue
         kind = match.group(1)
-        if kind not in ("idx", "vref", "icore", *extra):
+        if kind not in _GRID_KINDS:
             raise TrimError(f"line {number}: grid {kind} was not asked for")
         if kind in rows:
             raise TrimError(f"line {number}: second grid {kind} line")
@@ -72,10 +72,10 @@ def parse_grid(text, temps, substeps, first_step, extra=()):
             raise TrimError(f"line {number}: grid {kind} has a non-finite value")
         rows[kind] = values
 
-    missing = [kind for kind in ("idx", "vref", "icore", *extra) if kind not in rows]
+    missing = [kind for kind in _GRID_KINDS if kind not in rows]
     if missing:
         raise TrimError(f"no grid {' or '.join(missing)} line")
-    tables = {kind: {} for kind in ("vref", "icore", *extra)}
+    tables = {"vref": {}, "icore": {}}
     for index, temp in enumerate(temps):
         for offset in range(N_CODES):
             point = index * cycle + offset * substeps
@@ -88,7 +88,7 @@ def parse_grid(text, temps, substeps, first_step, extra=()):
             for kind in tables:
                 tables[kind].setdefault(code, []).append(rows[kind][point])
     _check_currents(tables["vref"], tables["icore"], temps)
-    return tables
+    return tables["vref"]
 
 
 def op_values(text, nets):
@@ -122,46 +122,6 @@ def op_values(text, nets):
 def nodeset(values, prefix="xdut."):
     """A .nodeset line that starts each net of {net: V} at its value."""
     return ".nodeset " + " ".join(f"v({prefix}{net})={value:.6g}" for net, value in values.items())
-
-
-def parse_sweep(text, temps, codes=range(N_CODES)):
-    """Return {code: [vref per temp]} from lines 'vref CODE v0 v1 ...' and 'icore CODE i0 i1 ...'.
-
-    Every code of `codes` must appear once in each kind, with one value per temperature, no
-    other code may appear, and every point must carry core current; anything else is refused.
-    """
-    codes = set(codes)
-    columns = {"vref": {}, "icore": {}}
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = _LINE.match(line.strip().strip('"'))
-        if not match:
-            continue
-        kind, code, rest = match.group(1), int(match.group(2)), match.group(3)
-        if code >= N_CODES:
-            raise TrimError(f"line {number}: code {code} is outside 0..{N_CODES - 1}")
-        if code not in codes:
-            raise TrimError(f"line {number}: code {code} was not swept")
-        if code in columns[kind]:
-            raise TrimError(f"line {number}: second {kind} line for code {code}")
-        try:
-            values = [float(field) for field in rest.split()]
-        except ValueError:
-            raise TrimError(f"line {number}: unreadable {kind} values: {rest!r}") from None
-        if len(values) != len(temps):
-            raise TrimError(
-                f"line {number}: code {code} has {len(values)} {kind} values, "
-                f"expected {len(temps)}")
-        if not all(math.isfinite(value) for value in values):
-            raise TrimError(f"line {number}: code {code} has a non-finite {kind} value")
-        columns[kind][code] = values
-
-    for kind, table in columns.items():
-        missing = [code for code in sorted(codes) if code not in table]
-        if missing:
-            raise TrimError(f"no {kind} line for code(s) {missing}")
-
-    _check_currents(columns["vref"], columns["icore"], temps)
-    return columns["vref"]
 
 
 def parse_noise(text):

@@ -6,70 +6,8 @@ from pathlib import Path
 import pytest
 
 from madtrim.sweep import (gray, gray_index, nodeset, noisy_readings, op_values, parse_grid,
-                           parse_noise, parse_sweep)
+                           parse_noise)
 from madtrim.trim import TrimError
-
-TEMPS = [0.0, 35.0, 70.0]
-
-
-def sweep_text(skip=None, current=5e-9, garble=None):
-    lines = ["Circuit: madtrim trim sweep", "Doing analysis at TEMP = 0.000000"]
-    for code in range(64):
-        if code == skip:
-            continue
-        vrefs = " ".join(f"{0.30 + 0.001 * code + 1e-5 * index:.6f}" for index in range(3))
-        currents = " ".join(f"{current if code == 7 else 5e-9:g}" for _ in range(3))
-        if code == garble:
-            vrefs = "0.3 0.3x 0.3"
-        lines.append(f'"vref {code} {vrefs}"')
-        lines.append(f'"icore {code} {currents}"')
-    return "\n".join(lines)
-
-
-def test_parse_known_table():
-    table = parse_sweep(sweep_text(), TEMPS)
-    assert sorted(table) == list(range(64))
-    assert table[10] == pytest.approx([0.31, 0.31001, 0.31002])
-    assert table[63][2] == pytest.approx(0.36302)
-
-
-def test_missing_code_is_refused():
-    with pytest.raises(TrimError, match="code"):
-        parse_sweep(sweep_text(skip=17), TEMPS)
-
-
-def test_garbled_values_are_refused():
-    with pytest.raises(TrimError, match="unreadable"):
-        parse_sweep(sweep_text(garble=5), TEMPS)
-
-
-def test_dead_point_is_refused():
-    # Code 7 solved with 30 pA of core current: the self-biased loop sat at its dead point
-    with pytest.raises(TrimError, match="not running"):
-        parse_sweep(sweep_text(current=30e-12), TEMPS)
-
-
-def test_high_current_point_is_refused():
-    # 200 nA in the pair: the strong-inversion solution, not the reference
-    with pytest.raises(TrimError, match="high-current"):
-        parse_sweep(sweep_text(current=200e-9), TEMPS)
-
-
-def test_wrong_number_of_temperatures_is_refused():
-    with pytest.raises(TrimError, match="expected 4"):
-        parse_sweep(sweep_text(), [0.0, 20.0, 50.0, 70.0])
-
-
-def test_duplicate_line_is_refused():
-    text = sweep_text() + '\n"vref 3 0.3 0.3 0.3"'
-    with pytest.raises(TrimError, match="second"):
-        parse_sweep(text, TEMPS)
-
-
-def test_empty_output_is_refused():
-    with pytest.raises(TrimError):
-        parse_sweep("", TEMPS)
-
 
 # Noise run
 
@@ -138,9 +76,11 @@ SUB = 2
 FIRST = 21
 
 
-def grid_text(temps=(0.0, 70.0), dead=None, garble=None, offstep=False, drop=None, extra=""):
-    """A nested sweep's printout: VREF = 0.3 V + 1 mV per code + 0.1 mV per C, icore 5 nA."""
-    kinds = {"idx": [], "vref": [], "icore": [], "d1": []}
+def grid_text(temps=(0.0, 70.0), dead=None, current=30e-12, garble=None, offstep=False,
+              drop=None, extra=""):
+    """A nested sweep's printout: VREF = 0.3 V + 1 mV per code + 0.1 mV per C, icore 5 nA
+    except at code `dead`, which carries `current`."""
+    kinds = {"idx": [], "vref": [], "icore": []}
     for temp in temps:
         for point in range(64 * SUB + 1):
             position = FIRST * SUB + point
@@ -148,8 +88,7 @@ def grid_text(temps=(0.0, 70.0), dead=None, garble=None, offstep=False, drop=Non
             code = gray(step % 64)
             kinds["idx"].append(position + (0.5 if offstep and point == 4 * SUB else 0))
             kinds["vref"].append(0.3 + 1e-3 * code + 1e-4 * temp + (0.05 if part else 0))
-            kinds["icore"].append(30e-12 if code == dead else 5e-9)
-            kinds["d1"].append(0.39 + 1e-4 * code)
+            kinds["icore"].append(current if code == dead else 5e-9)
     lines = []
     for kind, values in kinds.items():
         if kind == drop:
@@ -163,42 +102,33 @@ def grid_text(temps=(0.0, 70.0), dead=None, garble=None, offstep=False, drop=Non
 
 def test_grid_known_answer_in_both_temperature_orders():
     for temps in ([0.0, 70.0], [70.0, 0.0]):
-        tables = parse_grid(grid_text(temps), temps, SUB, FIRST, ["d1"])
-        assert sorted(tables["vref"]) == list(range(64))
+        vrefs = parse_grid(grid_text(temps), temps, SUB, FIRST)
+        assert sorted(vrefs) == list(range(64))
         hot = temps.index(70.0)
         # Code 13 at 70 C: 0.3 + 0.013 + 0.007; points between steps (+50 mV) are not read
-        assert tables["vref"][13][hot] == pytest.approx(0.320)
-        assert tables["vref"][13][1 - hot] == pytest.approx(0.313)
-        assert tables["d1"][40] == pytest.approx([0.394, 0.394])
+        assert vrefs[13][hot] == pytest.approx(0.320)
+        assert vrefs[13][1 - hot] == pytest.approx(0.313)
 
 
 @pytest.mark.parametrize("kwargs, match", [
     (dict(dead=9), "not running"),
+    (dict(dead=9, current=200e-9), "high-current"),
     (dict(garble="vref"), "unreadable"),
     (dict(offstep=True), "not on step"),
     (dict(drop="idx"), "no grid idx"),
-    (dict(drop="d1"), "no grid d1"),
+    (dict(drop="icore"), "no grid icore"),
     (dict(extra='\n"grid vref 0.3"'), "second grid vref"),
     (dict(extra='\n"grid d2 0.3"'), "not asked for"),
     (dict(temps=(0.0,)), "expected 258"),
 ])
 def test_grid_refusals(kwargs, match):
     with pytest.raises(TrimError, match=match):
-        parse_grid(grid_text(**kwargs), [0.0, 70.0], SUB, FIRST, ["d1"])
+        parse_grid(grid_text(**kwargs), [0.0, 70.0], SUB, FIRST)
 
 
 def test_grid_of_nothing_is_refused():
     with pytest.raises(TrimError, match="no grid"):
         parse_grid("", [0.0, 70.0], SUB, FIRST)
-
-
-def test_sweep_of_some_codes():
-    text = '"vref 5 0.30 0.31 0.32"\n"icore 5 5e-9 5e-9 5e-9"'
-    assert parse_sweep(text, TEMPS, [5]) == {5: pytest.approx([0.30, 0.31, 0.32])}
-    with pytest.raises(TrimError, match=r"no vref line for code\(s\) \[31\]"):
-        parse_sweep(text, TEMPS, [5, 31])
-    with pytest.raises(TrimError, match="not swept"):
-        parse_sweep(text, TEMPS, [31])
 
 
 # Operating-point nets and the start they give
