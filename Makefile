@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/madtrim.toml
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: run test signoff layout pictures load deps trim-range crossings clean
+.PHONY: run test signoff layout pictures plots load deps trim-range crossings model-records clean
 
 # Whole circuit at tt from a supply ramp, printing VREF
 run: deps layout
@@ -19,7 +19,7 @@ signoff: deps layout
 	signoff run signoff/madtrim_load.toml
 
 deps:
-	@$(PYTHON) -c "import pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 # Drawn core: GDS of madtrim_pair and madtrim_load in build/gds, then LU.b and the wide-metal
 # spacing rules on both
@@ -30,6 +30,10 @@ layout: deps
 # The layout pictures in doc/
 pictures: layout
 	$(KLAYOUT) -r layout/picture.py
+
+# The datasheet's plots in doc/plots/, from the run folders of the last sign-off run
+plots: deps
+	$(PYTHON) doc/plots.py build/signoff/madtrim
 
 # Regenerates the load netlist and the switches bench's reference copies
 load:
@@ -48,6 +52,17 @@ CROSSING_BENCHES := func margin loop leak switches power startup line
 crossings: deps layout
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  signoff sim runs/crossings.toml $$bench --corner $$corner || exit 1; done; done
+
+# Long records on the model at the three corners (record in runs/model-records.md)
+MODEL_CORNERS := tt slow_cold fast_hot
+RECORDS := build/signoff/model_records.sim.records/spec/records
+model-records: deps layout
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim runs/model_records.toml records --corner $$corner || exit 1; \
+	  mkdir -p runs/model/$$corner; \
+	  for file in command.log table.csv draws.csv madtrim.model; do \
+	    cp $(RECORDS)/$$corner/$$file runs/model/$$corner/ || exit 1; done; done
+	$(PYTHON) runs/model_records.py runs/model "\`make model-records\` ($$(date +%F))" > runs/model-records.md
 
 clean:
 	rm -rf build

@@ -19,6 +19,7 @@ if icore < 0.5e-9 | icore > 50e-9
   quit 1
 end
 noise v(vref) vsup dec 20 0.1 1k
+wrdata spectrum.txt noise1.onoise_spectrum
 setplot noise2
 let vn_uv = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uv"

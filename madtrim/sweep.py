@@ -7,7 +7,8 @@ from madtrim.measure import MAX_CORE_CURRENT, MIN_CORE_CURRENT
 from madtrim.trim import N_CODES, TrimError
 
 _GRID = re.compile(r"^grid (\S+) (.*)$")
-_GRID_KINDS = ("idx", "vref", "icore")
+_GRID_KINDS = ("idx", "vref")
+_GRID_EXTRA = ("icore", "iload")
 _NET = re.compile(r"^opnet (\S+) (.*)$")
 
 
@@ -40,15 +41,26 @@ def _check_currents(vrefs, currents, temps):
 
 
 def parse_grid(text, temps, substeps, first_step):
-    """Return {code: [vref per temp]} from the lines 'grid KIND v0 v1 ...' (KIND idx, vref or
-    icore) of one nested DC sweep: the source idx runs fastest, from first_step * substeps
-    through one whole cycle of 64 steps in steps of 1, and the temperature steps through temps.
+    """Return {code: [vref per temp]} from the lines 'grid KIND v0 v1 ...' of one nested DC
+    sweep (see parse_grid_tables)."""
+    return parse_grid_tables(text, temps, substeps, first_step, ("icore",))["vref"]
+
+
+def parse_grid_tables(text, temps, substeps, first_step, extra):
+    """Return {kind: {code: [value per temp]}} for vref and the extra kinds (icore, iload)
+    from the lines 'grid KIND v0 v1 ...' of one nested DC sweep: the source idx runs fastest,
+    from first_step * substeps through one whole cycle of 64 steps in steps of 1, and the
+    temperature steps through temps.
 
     Point k * substeps of a cycle sets code gray(k mod 64); the points between move one
     segment's switch from one code to the next. Each line must appear once with one value per
-    point, idx must sit on its step at every code, and every code must carry core current;
-    anything else is refused.
+    point, idx must sit on its step at every code, and where icore is read every code must
+    carry core current; anything else is refused.
     """
+    unknown = [kind for kind in extra if kind not in _GRID_EXTRA]
+    if unknown:
+        raise TrimError(f"no grid kind {unknown}")
+    kinds = _GRID_KINDS + tuple(extra)
     cycle = N_CODES * substeps + 1
     rows = {}
     for number, line in enumerate(text.splitlines(), start=1):
@@ -56,7 +68,7 @@ def parse_grid(text, temps, substeps, first_step):
         if not match:
             continue
         kind = match.group(1)
-        if kind not in _GRID_KINDS:
+        if kind not in kinds:
             raise TrimError(f"line {number}: grid {kind} was not asked for")
         if kind in rows:
             raise TrimError(f"line {number}: second grid {kind} line")
@@ -72,10 +84,10 @@ def parse_grid(text, temps, substeps, first_step):
             raise TrimError(f"line {number}: grid {kind} has a non-finite value")
         rows[kind] = values
 
-    missing = [kind for kind in _GRID_KINDS if kind not in rows]
+    missing = [kind for kind in kinds if kind not in rows]
     if missing:
         raise TrimError(f"no grid {' or '.join(missing)} line")
-    tables = {"vref": {}, "icore": {}}
+    tables = {kind: {} for kind in kinds if kind != "idx"}
     for index, temp in enumerate(temps):
         for offset in range(N_CODES):
             point = index * cycle + offset * substeps
@@ -87,8 +99,9 @@ def parse_grid(text, temps, substeps, first_step):
             code = gray((first_step + offset) % N_CODES)
             for kind in tables:
                 tables[kind].setdefault(code, []).append(rows[kind][point])
-    _check_currents(tables["vref"], tables["icore"], temps)
-    return tables["vref"]
+    if "icore" in tables:
+        _check_currents(tables["vref"], tables["icore"], temps)
+    return tables
 
 
 def op_values(text, nets):

@@ -1,12 +1,10 @@
 """Short tests of the trim bench's sweep reader (madtrim/sweep.py)."""
 import math
-import sys
-from pathlib import Path
 
 import pytest
 
 from madtrim.sweep import (gray, gray_index, nodeset, noisy_readings, op_values, parse_grid,
-                           parse_noise)
+                           parse_grid_tables, parse_noise)
 from madtrim.trim import TrimError
 
 # Noise run
@@ -77,10 +75,10 @@ FIRST = 21
 
 
 def grid_text(temps=(0.0, 70.0), dead=None, current=30e-12, garble=None, offstep=False,
-              drop=None, extra=""):
+              drop=None, extra="", with_load=False):
     """A nested sweep's printout: VREF = 0.3 V + 1 mV per code + 0.1 mV per C, icore 5 nA
     except at code `dead`, which carries `current`."""
-    kinds = {"idx": [], "vref": [], "icore": []}
+    kinds = {"idx": [], "vref": [], "icore": [], "iload": []}
     for temp in temps:
         for point in range(64 * SUB + 1):
             position = FIRST * SUB + point
@@ -89,9 +87,10 @@ def grid_text(temps=(0.0, 70.0), dead=None, current=30e-12, garble=None, offstep
             kinds["idx"].append(position + (0.5 if offstep and point == 4 * SUB else 0))
             kinds["vref"].append(0.3 + 1e-3 * code + 1e-4 * temp + (0.05 if part else 0))
             kinds["icore"].append(current if code == dead else 5e-9)
+            kinds["iload"].append(20e-9 + 1e-10 * temp - 1e-11 * code)
     lines = []
     for kind, values in kinds.items():
-        if kind == drop:
+        if kind == drop or (kind == "iload" and not with_load):
             continue
         text = " ".join(f"{value:.9g}" for value in values)
         if kind == garble:
@@ -124,6 +123,24 @@ def test_grid_known_answer_in_both_temperature_orders():
 def test_grid_refusals(kwargs, match):
     with pytest.raises(TrimError, match=match):
         parse_grid(grid_text(**kwargs), [0.0, 70.0], SUB, FIRST)
+
+
+def test_grid_tables_read_the_load_current():
+    text = grid_text([0.0, 70.0], with_load=True)
+    tables = parse_grid_tables(text, [0.0, 70.0], SUB, FIRST, ("icore", "iload"))
+    assert set(tables) == {"vref", "icore", "iload"}
+    assert tables["iload"][13] == pytest.approx([20e-9 - 13e-11, 27e-9 - 13e-11])
+    assert tables["vref"][13] == pytest.approx([0.313, 0.320])
+    # Without icore the core-current check has nothing to judge; the dead code passes
+    dead = grid_text([0.0, 70.0], dead=9, with_load=True).replace('"grid icore', '"grid ignored')
+    dead = "\n".join(line for line in dead.splitlines() if "ignored" not in line)
+    assert parse_grid_tables(dead, [0.0, 70.0], SUB, FIRST, ("iload",))["iload"][9]
+    with pytest.raises(TrimError, match="no grid iload"):
+        parse_grid_tables(grid_text(), [0.0, 70.0], SUB, FIRST, ("icore", "iload"))
+    with pytest.raises(TrimError, match="no grid kind"):
+        parse_grid_tables(text, [0.0, 70.0], SUB, FIRST, ("d2",))
+    with pytest.raises(TrimError, match="not asked for"):
+        parse_grid(text, [0.0, 70.0], SUB, FIRST)
 
 
 def test_grid_of_nothing_is_refused():
@@ -166,11 +183,10 @@ def decoder_pins(expressions, idx):
     return pins
 
 
-def test_trim_bench_decoder_sets_gray_codes_and_ramps_one_pin():
-    sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
-    import trim_bench
-    text = trim_bench.decoder(1.2)
-    sub = trim_bench.SUBSTEPS
+def test_macro_decoder_sets_gray_codes_and_ramps_one_pin():
+    from madtrim import macro
+    text = macro.decoder(1.2)
+    sub = macro.SUBSTEPS
     for step in (0, 1, 21, 42, 63, 64, 85):
         pins = decoder_pins(text, step * sub)
         code = sum(1 << bit for bit, level in pins.items() if level == pytest.approx(1.2))
@@ -181,4 +197,4 @@ def test_trim_bench_decoder_sets_gray_codes_and_ramps_one_pin():
     pins = decoder_pins(text, 31 * sub + sub // 2)
     assert pins[5] == pytest.approx(1.2 * 0.5 / 0.8)
     assert pins[4] == pytest.approx(1.2) and pins[0] == pytest.approx(0)
-    assert trim_bench.gray_index(trim_bench.MID_CODE) == trim_bench.FIRST_STEP
+    assert gray_index(macro.MID_CODE) == macro.FIRST_STEP

@@ -1,0 +1,208 @@
+"""The whole macro in the decks of a command bench: netlist, code decoder and sweeps."""
+import os
+import subprocess
+from pathlib import Path
+
+from madtrim.measure import MeasureError, check_operating_point
+from madtrim.sweep import gray_index, nodeset, op_values, parse_grid_tables, parse_noise
+from madtrim.trim import N_CODES
+
+TOP = Path(__file__).resolve().parent.parent / "spice" / "madtrim.spice"
+TEMP_STEP = 10.0
+
+MID_CODE = 31
+
+# The netlist of every deck: the code is set by one source, VIDX, the step of a Gray-order
+# sweep; a decoder of behavioural sources drives each TRIM pin through 1 kohm, so that one
+# segment changes from one step to the next and the mismatch draw of the sample is kept
+CIRCUIT = """.include {header}
+.include {netlist}
+.include {top}
+
+* Supply through 10 ohm, PD low through 1 kohm
+vsup sup 0 {vdd} ac 0
+rsup sup vdd 10
+rpd 0 pd 1k
+vidx idx 0 {position}
+{decoder}
+xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim
+xcl vref 0 cap_cmim w=36.5u l=36.5u
+
+* Start near the working point, not on the dead one
+{nodeset}
+
+* More Newton iterations a sweep point before ngspice falls back to stepping
+.option itl2=200
+"""
+
+NODESET = ".nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44 " \
+          "v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}"
+
+# Nets printed at a solved operating point, from which a sweep starts
+NETS = ["g", "gs", "d1", "d2", "d3", "x", "vbp", "vbpc", "vddi"]
+
+ICORE = "@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]"
+
+# The load's current: the four output cascodes of the mirror
+ILOAD = "(" + " + ".join(f"@n.xdut.xmirror.xpc4{unit}.nsg13_lv_pmos[ids]"
+                         for unit in "abcd") + ")"
+
+# Output noise at mid-code from 0.1 to 10 Hz, the band of a reading averaged over 100 ms
+NOISE_DECK = """Madtrim trim reading noise
+{circuit}
+.control
+op
+let icore = {icore}
+echo "readnoise icore $&icore"
+{nets}
+noise v(vref) vsup dec 20 0.1 10
+setplot noise2
+echo "readnoise vn $&onoise_total"
+.endc
+.end
+"""
+
+# Every code at every temperature, in one nested DC sweep. VIDX runs through a whole cycle of
+# Gray-order codes from mid-code back to mid-code, each step moving one segment's switch gate
+# in tenths of the supply, so that every point starts from its neighbour's solution; a whole
+# segment at once sent the solver into gmin stepping, and now and then into a transient
+# operating point on a wrong state. The temperature steps from the end next to the corner's
+# temperature, where the noise run solved mid-code, so that the sweep's one operating point
+# starts from that solution.
+SUBSTEPS = 10
+FIRST_STEP = gray_index(MID_CODE)
+
+GRID_DECK = """Madtrim code and temperature sweep
+{circuit}
+.control
+save v(idx) v(vref) {saves}
+dc vidx {start} {stop} 1 temp {temp_first:g} {temp_last:g} {temp_step:g}
+echo "grid idx $&v(idx)"
+echo "grid vref $&v(vref)"
+{echoes}
+.endc
+.end
+"""
+
+# Vectors that a grid sweep can print beside idx and vref, and what it saves for them
+GRID_VECTORS = {"icore": ICORE, "iload": ILOAD}
+SAVES = {"iload": " ".join(part.strip(" ()") for part in ILOAD.split("+"))}
+
+
+def decoder(vdd):
+    """Behavioural sources that drive TRIM pin k, through 1 kohm, to bit k of
+    gray(step mod 64) at V(idx) = step * SUBSTEPS, and move a changing bit linearly over the
+    next 8 points."""
+    step = f"(v(idx)/{SUBSTEPS})"
+    whole = f"floor({step}+1e-6)"
+    ramp = f"min(({step}-{whole})/0.8, 1)"
+
+    def bit(k, n):
+        n = f"({n} - {N_CODES}*floor({n}/{N_CODES}))"
+        return f"abs((floor({n}/{2 ** k}) - 2*floor({n}/{2 ** (k + 1)})) - " \
+               f"(floor({n}/{2 ** (k + 1)}) - 2*floor({n}/{2 ** (k + 2)})))"
+    lines = []
+    for k in range(6):
+        now, after = bit(k, whole), bit(k, f"({whole}+1)")
+        lines.append(f"bpin{k} pin{k} 0 v = {vdd:g}*({now} + ({after} - {now})*{ramp})")
+        lines.append(f"rt{k} pin{k} t{k} 1k")
+    return "\n".join(lines)
+
+
+def start_nodeset(vdd):
+    """The fixed start near the working point, for a supply of vdd."""
+    return NODESET.format(vbp=vdd - 0.31, vbpc=vdd - 0.65)
+
+
+def grid_deck(circuit, temps, vectors, start_step=FIRST_STEP):
+    """A grid deck over temps (in sweep order) that prints idx, vref and the named vectors."""
+    unknown = [name for name in vectors if name not in GRID_VECTORS]
+    if unknown:
+        raise ValueError(f"no grid vector {unknown}")
+    return GRID_DECK.format(
+        circuit=circuit, start=start_step * SUBSTEPS, stop=(start_step + N_CODES) * SUBSTEPS,
+        temp_first=temps[0], temp_last=temps[-1], temp_step=temps[1] - temps[0],
+        saves=" ".join(SAVES.get(name, GRID_VECTORS[name]) for name in vectors),
+        echoes="\n".join(f'let {name} = {GRID_VECTORS[name]}\necho "grid {name} $&{name}"'
+                          for name in vectors))
+
+
+def try_deck(run_dir, name, deck, bench):
+    """Run one deck in the run folder; return its printout and the refusal of its log (None
+    when every operating point solved). A failed run fails."""
+    (run_dir / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SystemExit(f"{bench}: ngspice exited with {result.returncode}, see {name}.log")
+    try:
+        check_operating_point(log)
+    except MeasureError as error:
+        return result.stdout, f"{bench}: {name}.log: {error}"
+    return result.stdout, None
+
+
+def run_deck(run_dir, name, deck, bench):
+    """Run one deck and return its printout; a fallback to a transient operating point fails."""
+    printout, refusal = try_deck(run_dir, name, deck, bench)
+    if refusal:
+        raise SystemExit(refusal)
+    return printout
+
+
+def corner_temps():
+    """The temperatures from the corner's temp_min to temp_max in whole steps, and their sweep
+    order, which starts at the end nearest the corner's own temperature."""
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    temp_min = float(os.environ["SIGNOFF_TEMP_MIN"])
+    temp_max = float(os.environ["SIGNOFF_TEMP_MAX"])
+    steps = round((temp_max - temp_min) / TEMP_STEP)
+    temps = [temp_min + TEMP_STEP * index for index in range(steps + 1)]
+    if temps[-1] != temp_max or steps < 1:
+        raise SystemExit(f"{temp_min:g} to {temp_max:g} C is not a whole number of steps")
+    order = temps if abs(corner_temp - temp_min) <= abs(corner_temp - temp_max) else temps[::-1]
+    return temps, order
+
+
+def code_grid(run_dir, bench, extra=()):
+    """Reading noise at mid-code, then every code at every temperature on the macro of this
+    corner and sample. Returns the rms reading noise, the temperatures and the grid's tables
+    {kind: {code: [value per temperature]}} for vref, icore and the extra kinds."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temps, order = corner_temps()
+    circuit = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                   top=TOP, vdd=vdd, decoder=decoder(vdd),
+                   position=FIRST_STEP * SUBSTEPS)
+    start = start_nodeset(vdd)
+
+    nets = "\n".join(f'echo "opnet {net} $&v(xdut.{net})"' for net in NETS)
+    noise_out = run_deck(run_dir, "noise", NOISE_DECK.format(
+        circuit=CIRCUIT.format(**circuit, nodeset=start), icore=ICORE, nets=nets), bench)
+    reading_noise = parse_noise(noise_out)
+    solved = nodeset(op_values(noise_out, NETS))
+
+    # Should the sweep's operating point fall back to a transient one, the sweep is solved
+    # once more from the fixed start instead; a second fallback fails
+    vectors = ("icore",) + tuple(extra)
+    grid_out, refusal = try_deck(run_dir, "grid", grid_deck(
+        CIRCUIT.format(**circuit, nodeset=solved), order, vectors), bench)
+    if refusal:
+        grid_out = run_deck(run_dir, "grid_again", grid_deck(
+            CIRCUIT.format(**circuit, nodeset=start), order, vectors), bench)
+    tables = parse_grid_tables(grid_out, order, SUBSTEPS, FIRST_STEP, vectors)
+    tables = {kind: {code: [values[order.index(temp)] for temp in temps]
+                     for code, values in table.items()} for kind, table in tables.items()}
+    return reading_noise, temps, tables
+
+
+def static_pins(code, vdd):
+    """Sources that hold TRIM pin k, through 1 kohm, at bit k of code."""
+    if not 0 <= code < N_CODES:
+        raise ValueError(f"no code {code}")
+    lines = []
+    for k in range(6):
+        lines.append(f"vpin{k} pin{k} 0 {vdd if code >> k & 1 else 0:g}")
+        lines.append(f"rt{k} pin{k} t{k} 1k")
+    return "\n".join(lines)
