@@ -289,7 +289,7 @@ def parse_curve(text, name, count):
 
 
 # The source at mid-code with the load as its next stage and no external capacitor: its
-# current and the supply current over temperature, over the supply at T_R, and the output
+# current and the supply current over temperature, over the supply at T_R, the output
 # impedance at T_R
 SOURCE_DECK = """Madtrim source with its load
 {circuit}
@@ -322,15 +322,24 @@ echo "source ac_imag $&zimag"
 .end
 """
 
-# Power-down has one state, which the start-up nodeset only disturbs, so it has its own deck
+# Power-down current, from the running state: PD rises at 10 us and the supply current is
+# averaged over the last millisecond of 3 ms. A DC solve of the power-down state, from any
+# start we tried, now and then failed and fell back to a transient operating point.
 PD_DECK = """Madtrim power-down current
 {circuit}
 .control
 save i(vsup) v(vref)
-dc temp {temp_min:g} {temp_max:g} {temp_span:g}
-let idd = -i(vsup)
-echo "source pd_idd $&idd"
-echo "source pd_vref $&v(vref)"
+option abstol=1e-14 vntol=1e-7 chgtol=1e-16
+option temp={temp_min:g}
+tran 0.2u 3m 0 10u
+meas tran cold avg i(vsup) from=2m to=3m
+let idd = -cold
+echo "source pd_cold_idd $&idd"
+option temp={temp_max:g}
+tran 0.2u 3m 0 10u
+meas tran hot avg i(vsup) from=2m to=3m
+let idd = -hot
+echo "source pd_hot_idd $&idd"
 .endc
 .end
 """
@@ -351,17 +360,16 @@ def source_run(run_dir, temps, order):
         temp_first=order[0], temp_last=order[-1], temp_step=order[1] - order[0],
         tnom=T_NOMINAL, vdd_min=vdd_min, vdd_max=vdd_max, vdd_step=supplies[1] - vdd_min,
         f_low=F_LOW, f_high=F_HIGH), "model")
-    off = CIRCUIT.format(**circuit, nodeset="").replace("rpd 0 pd 1k", f"vpd pdin 0 {vdd:g}\nrpd pdin pd 1k")
+    off = CIRCUIT.format(**circuit, nodeset=start_nodeset(vdd)).replace(
+        "rpd 0 pd 1k", f"vpd pdin 0 pwl(0 0 10u 0 20u {vdd:g})\nrpd pdin pd 1k")
     text += run_deck(run_dir, "pd", PD_DECK.format(
-        circuit=off, temp_min=temps[0], temp_max=temps[-1], temp_span=temps[-1] - temps[0]),
-        "model")
-
+        circuit=off, temp_min=temps[0], temp_max=temps[-1]), "model")
     count = len(temps)
     decades = round(math.log10(F_HIGH / F_LOW)) + 1
     vectors = parse_vectors(text, dict(
         temp_icore=count, temp_iload=count, temp_idd=count, temp_vref=count,
         supply_iload=3, supply_idd=3, op_icore=1, ac_real=decades, ac_imag=decades,
-        pd_idd=2, pd_vref=2))
+        pd_cold_idd=1, pd_hot_idd=1))
     for name in ("temp_icore", "op_icore"):
         for current in vectors[name]:
             if not MIN_CORE_CURRENT <= current <= MAX_CORE_CURRENT:
@@ -370,6 +378,7 @@ def source_run(run_dir, temps, order):
     for name in ("temp_icore", "temp_iload", "temp_idd", "temp_vref"):
         vectors[name] = [vectors[name][order.index(temp)] for temp in temps]
     vectors["supplies"] = supplies
+    vectors["pd_idd"] = vectors["pd_cold_idd"] + vectors["pd_hot_idd"]
     return vectors
 
 
