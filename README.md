@@ -20,41 +20,43 @@ Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coef
 
 ## Results
 
-The extracted figures come from the `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit 458d954 (2026-12-24). In that run madtrim_pair and madtrim_load are simulated from the extraction of their layout (capacitance only) and the other blocks from their schematic. The schematic figures come from `signoff run runs/schematic_view.toml` on the same commit, which runs the same benches with every block from its schematic. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Each cell gives tt / slow_cold / fast_hot, and a dash marks a corner where the row is not run. The main configuration ended SIGNOFF OPEN, with the unmet rows in `signoff/pending`.
+The table is the datasheet's (`doc/datasheet.md`). The extracted figures come from `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit dbf6ffb (2026-12-24), where madtrim_pair and madtrim_load are simulated from the extraction of their layout (capacitance only) and the other blocks from their schematic. The schematic figures come from `signoff run runs/schematic_view.toml` on the same commit, with every block from its schematic. VREF after 0.5 s of power-down comes from one-off transients of the power bench's deck of that run, outside CI. The typical corner is tt (1.2 V, 27 C); the corners are slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), given as slow_cold / fast_hot, and the spread over 20 fixed mismatch seeds is given as tt / slow_cold / fast_hot where a row runs them. A dash marks a corner where the row is not run, and a miss is marked in bold. The main configuration ends SIGNOFF OPEN, with every unmet item in `signoff/pending`.
 
-| Row | Limit | Extracted core | Schematic |
-|---|---|---|---|
-| VREF at code 31 (V) | 0.22 to 0.55 (0.27 to 0.45 at tt) | 0.399 / 0.446 / 0.360 | 0.399 / 0.446 / 0.361 |
-| TC after trim, 0 to 70 C, box method (ppm/C) | 60 | 13.2 / 8.4 / 30.7 | 13.2 / 8.3 / 30.9 |
-| Trim yield, 20 mismatch seeds at 60 ppm/C | 0.9 at tt (own rows at the other corners) | 1.0 / 1.0 / 1.0 | 1.0 / 1.0 / 1.0 |
-| TC after trim over the 20 seeds (ppm/C) | | 8.4 to 18.1 / 3.6 to 13.0 / 26.0 to 40.7 | 8.3 to 17.0 / 2.9 to 19.7 / 25.8 to 40.2 |
-| TC at code 31 (ppm/C, reported) | | 25 / 70 / 213 | 25 / 70 / 214 |
-| VREF at the trimmed code, 0 to 70 C mean (V, reported) | | 0.397 / 0.451 / 0.339 | 0.397 / 0.451 / 0.339 |
-| Line sensitivity, 1.08 to 1.32 V, worst of codes 0, 31, 63 (%/V) | 1.5 (0.5 at tt, stretch) | 0.45 / 0.37 / 1.00 | 0.45 / 0.37 / 1.01 |
-| Lowest supply meeting 1.5 %/V (V) | 1.08 at slow_cold | – / 0.84 / – | – / 0.84 / – |
-| Supply current (nA) | 100 at tt (60, stretch) | 54.7 / 40.7 / **74.3, stretch missed** | 54.7 / 40.7 / 74.3 |
-| Power-down current (nA) | 1 at fast_hot (own row) | 0.039 / 0.003 / 0.349 | 0.040 / 0.003 / 0.354 |
-| VREF in power-down (mV) | 50 (own row) | below 0.001 at every corner | below 0.001 at every corner |
-| Settling to 1 mV after a 10 us supply ramp (us) | 500 | 149 / 316 / 91 | 80 / 254 / 102 |
-| Settling to 1 mV after PD release, worst case (us) | 500 | 143 / 212 / 104 | 144 / 211 / 109 |
-| VREF peak above its final value on PD release (mV, reported) | | 214 / 82 / 323 | 186 / 55 / 297 |
-| VREF after a 1 ms supply ramp (V) | 0.22 to 0.55 | 0.399 / 0.446 / 0.360 | 0.399 / 0.446 / 0.361 |
-| Output noise, 0.1 Hz to 1 kHz, `.noise` (uV rms, reported) | | 391 / – / – | 391 / – / – |
-| Model against the extracted transistors (mV) | 0.3 | **not built** | |
-| Return ratio of the self-biased loop at its working point | below 1 (own row) | 0.805 / 0.824 / 0.772 | 0.805 / 0.824 / 0.772 |
-| Highest return of the self-biased loop above 30 nA | 0.5 (own row) | **0.61 / 0.58 / 0.65, unmet** | 0.61 / 0.58 / 0.65 |
-| Phase margin, N1 follower loop (deg) | 45 (own row) | 59.2 / 63.7 / 75.1 | 54.0 / 57.1 / 68.8 |
-| Phase margin, N3 follower loop (deg) | 45 (own row) | 55.4 / 59.7 / 57.8 | 59.0 / 62.9 / 62.4 |
-| Worst V_DS margin over 20 mismatch seeds (mV) | 0 (own row) | – / 15.5 / 10.1 | – / 16.6 / 1.4 |
-| Off-state current into core nodes (pA) | 5 at fast_hot (own row) | – / – / 0.59 | – / – / 0.59 |
-| VREF shift from the trim switches, codes 0, 31, 63 (mV) | 0.1 at fast_hot (own row) | – / – / 0.060 | – / – / 0.061 |
+| Row | Limit | Typical, extracted | Corners, extracted | Seeds, extracted | Typical, schematic | Corners, schematic | Seeds, schematic |
+|---|---|---|---|---|---|---|---|
+| VREF at code 31 (V) | 0.22 to 0.55 (0.27 to 0.45 at tt) | 0.399 | 0.446 / 0.360 | | 0.399 | 0.446 / 0.361 | |
+| TC after trim, 0 to 70 C, box method (ppm/C) | 60 | 13.2 | 8.4 / 30.7 | 8.4 to 18.1 / 3.6 to 13.0 / 26.0 to 40.7 | 13.2 | 8.3 / 30.9 | 8.3 to 17.0 / 2.9 to 19.7 / 25.8 to 40.2 |
+| Trim yield at 60 ppm/C, share of 20 seeds | 0.9 at tt (own rows at the corners) | | | 1.0 / 1.0 / 1.0 | | | 1.0 / 1.0 / 1.0 |
+| Trimmed code | seeds: mean ±3 sigma inside 4 to 59 (plan) | 33 | 25 / 44 | 27 to 45 / 18 to 39 / 38 to 55 | 33 | 25 / 44 | 27 to 48 / 18 to 44 / 38 to 57 |
+| TC at code 31 (ppm/C, reported) | | 25 | 70 / 213 | | 25 | 70 / 214 | |
+| VREF at the trimmed code, 0 to 70 C mean (V, reported) | | 0.397 | 0.451 / 0.339 | | 0.397 | 0.451 / 0.339 | |
+| Line sensitivity, 1.08 to 1.32 V, worst of codes 0, 31, 63 (%/V) | 1.5 (0.5 at tt, stretch) | 0.45 | 0.37 / 1.00 | | 0.45 | 0.37 / 1.01 | |
+| Lowest supply meeting 1.5 %/V (V) | 1.08 at slow_cold | – | 0.84 / – | | – | 0.84 / – | |
+| Supply current (nA) | 100 at tt (60, stretch) | 54.7 | 40.7 / **74.3, stretch missed** | | 54.7 | 40.7 / 74.3 | |
+| Power-down current (nA) | 1 at fast_hot (own row) | 0.039 | 0.003 / 0.349 | | 0.040 | 0.003 / 0.354 | |
+| VREF in power-down, 0.5 s after PD (mV) | 50 (own row) | **43.7, open** | **62.5 and falling** / 34.5 | | | | |
+| Settling to 1 mV after a 10 us supply ramp (us) | 500 | 149 | 316 / 91 | | 80 | 254 / 102 | |
+| Settling to 1 mV after PD release, worst case (us) | 500 | 143 | 212 / 104 | | 144 | 211 / 109 | |
+| VREF peak above its final value on PD release (mV, reported) | | 214 | 82 / 323 | | 186 | 55 / 297 | |
+| VREF after a 1 ms supply ramp (V) | 0.22 to 0.55 | 0.399 | 0.446 / 0.360 | | 0.399 | 0.446 / 0.361 | |
+| Recovery to 0.1 mV after a 40 fC draw (us, reported) | | 53 | 62 / 46 | | 53 | 62 / 46 | |
+| Output noise, 0.1 Hz to 1 kHz, `.noise` (uV rms, reported) | | 391 | – | | 391 | – | |
+| Model against the transistors at the trimmed code (mV) | 0.3 | 0.074 | 0.050 / 0.107 | | 0.069 | 0.053 / 0.107 | |
+| Worst trim segment weight fitted by the model (units) | 0.5 (own row) | 0.088 | 0.123 / 0.077 | | 0.089 | 0.123 / 0.080 | |
+| Return ratio of the self-biased loop at its working point | below 1 (own row) | 0.805 | 0.824 / 0.772 | | 0.805 | 0.824 / 0.772 | |
+| Highest return of the self-biased loop above 30 nA | 0.5 (own row) | **0.61, unmet** | **0.58 / 0.65, unmet** | | 0.61 | 0.58 / 0.65 | |
+| Phase margin, N1 follower loop (deg) | 45 (own row) | 59.2 | 63.7 / 75.1 | | 54.0 | 57.1 / 68.8 | |
+| Phase margin, N3 follower loop (deg) | 45 (own row) | 55.4 | 59.7 / 57.8 | | 59.0 | 62.9 / 62.4 | |
+| Worst V_DS margin (mV) | 0 (own row) | | | – / 15.5 / 10.1 | | | – / 16.6 / 1.4 |
+| Off-state current into core nodes (pA) | 5 at fast_hot (own row) | – | – / 0.59 | | – | – / 0.59 | |
+| VREF shift from the trim switches, codes 0, 31, 63 (mV) | 0.1 at fast_hot (own row) | – | – / 0.060 | | – | – / 0.061 | |
 
-The zero-slope code is 33 at tt, 25 at slow_cold and 44 at fast_hot. Over 20 seeds the mean code ±3 sigma spans 17.7 to 48.7 at tt, 7.5 to 43.2 at slow_cold and 30.2 to 58.3 at fast_hot, inside codes 4 to 59 with 0.7 codes to spare at fast_hot (`runs/trim-range.md`). The drawn cells' own rows are in the Layout section.
+The zero-slope codes over corners and seeds are recorded in `runs/trim-range.md`: mean ±3 sigma lies inside codes 4 to 59 at every corner, with 0.7 codes to spare at fast_hot. The trim procedure run 200 times on the model's tables with tester noise picks one of two neighbouring codes at each corner (`runs/model-records.md`). The drawn cells' own rows are in the Layout section.
 
 What is not met, also listed in `signoff/pending`:
 - The highest return of the self-biased loop above 30 nA is 0.58 to 0.65 against 0.5. The loop has one solution at every corner, and its return falls smoothly from 1 at the working point and passes 0.5 near 48 nA. Of three attempts recorded in `runs/attempts/`, a self-cascode at S3/S4 = 1 meets the row on the schematic, but it redraws the pair and the load and has not been carried into the drawn core yet.
+- VREF in power-down is read by the power bench from a DC solve that lands on a state near 0 V, so its pass is not trusted. After a real power-down VREF settles where the load's leakage balances the leakage into VREF. One-off transients of 0.5 s on the extracted core settle at 43.7 mV at tt and 34.5 mV at fast_hot, against the 50 mV limit, and at slow_cold VREF is still falling at 62.5 mV (`doc/failures/power-down-vref-solution.md`).
 - The supply current at fast_hot is 74 nA, over the 60 nA budget row, which is reported only.
-- The Verilog-A model and its row, the two planted circuit faults and the datasheet are not built yet.
 
 ## How it works
 
@@ -115,18 +117,22 @@ The row figures come from `signoff run signoff/madtrim_pair.toml` and `signoff r
 
 ![madtrim_pair](doc/madtrim_pair.png) ![madtrim_load](doc/madtrim_load.png)
 
-A planted layout fault (`tests/faults/pair_n1_to_x.patch`, N1's lower device drawn onto X like an N2 unit) is caught by LVS in `signoff/madtrim_pair.toml`.
+A planted layout fault (`tests/faults/pair_n1_to_x.patch`, N1's lower device drawn onto X like an N2 unit) is caught by LVS in `signoff/madtrim_pair.toml`. Two planted circuit faults sit in `signoff/madtrim.toml`: the load's instance taking TRIM1 and TRIM2 in swapped order (`tests/faults/top_trim_pins_swapped.patch`), which the model's fitted segment weights catch (2.05 units against 0.5), and the D1 compensation MIM left out of madtrim_shift (`tests/faults/shift_d1_mim_missing.patch`), which the N1 loop's phase margin catches (32.6 deg at tt against 45).
+
+## Model
+
+`model/madtrim.va` is a Verilog-A model of the macro with the same pins, for the ADC's own simulations. It follows the ACM equations of the load, with the unit's specific current, the slope factor, the threshold's fall with temperature and its curvature, and the units that each trim segment acts as, fed by the source's current with its temperature law and its supply and output sensitivities. It also carries the output capacitance, the supply current and power-down. It is continuous-time only and compiles with OpenVAF. `model/fit.py` fits a card at each corner from block runs on the transistors that it makes itself: the macro at every code and temperature (the load with its real bias) and at code 31 (the source with its real next stage). The model bench (`benches/model_bench.py`) fits, compiles the model and compares it with the transistors from 0 to 70 C at the code that the trim procedure picks, and at every code. The fitted cards of the three corners and the long records on the model (every code at every temperature, and 200 tester-noise draws of the trim) are in `runs/model/` and `runs/model-records.md`. The model has no start-up circuit, noise or mismatch, so the transistor figures stand for those.
 
 ## Running it
 
-The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off. The two commands below install the Python dependencies (pytest and the klayout module) when they are missing and do the rest.
+The project needs ngspice, OpenVAF, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off. The two commands below install the Python dependencies (pytest, the klayout module, NumPy and Matplotlib) when they are missing and do the rest.
 
 ```
 make run     # draws the core, then the whole circuit at tt from a 10 us supply ramp, prints VREF
-make test    # unit tests of the trim procedure, the bench measurements and the rule script
+make test    # unit tests of the trim procedure, the model fit, the bench measurements and the rule script
 ```
 
-`make signoff` runs every configuration: `signoff/madtrim.toml` (the whole macro, with the drawn pair and load simulated from their extraction) and `signoff/madtrim_pair.toml` and `signoff/madtrim_load.toml` (DRC, LVS and extraction of each drawn cell with its own row). CI runs the same. While items in `signoff/pending` are open, the main configuration ends with SIGNOFF OPEN. `make trim-range` and `make crossings` repeat the records in `runs/`.
+`make signoff` runs every configuration: `signoff/madtrim.toml` (the whole macro, with the drawn pair and load simulated from their extraction) and `signoff/madtrim_pair.toml` and `signoff/madtrim_load.toml` (DRC, LVS and extraction of each drawn cell with its own row). CI runs the same. While items in `signoff/pending` are open, the main configuration ends with SIGNOFF OPEN. `make trim-range`, `make crossings` and `make model-records` repeat the records in `runs/`, and `make plots` draws the datasheet's plots into `doc/plots/` from the run folders of the last `make signoff`.
 
 ## Verification
 
