@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import fit  # noqa: E402
 import view  # noqa: E402
-from madtrim.macro import (CIRCUIT, MID_CODE, TOP, corner_temps, run_deck,  # noqa: E402
-                           start_nodeset, static_pins)
+from madtrim.macro import (CIRCUIT, MID_CODE, TOP, by_temperature, corner_temps,  # noqa: E402
+                           run_deck, start_nodeset, static_pins)
 from madtrim.sweep import noisy_readings  # noqa: E402
 from madtrim.trim import N_CODES, TrimError, choose_code  # noqa: E402
 
@@ -37,14 +37,12 @@ def curve(text, name, count):
         raise SystemExit(f"model: {error}")
 
 
-def compare_at_code(run_dir, osdi, params, code, temps, order):
+def compare_at_code(run_dir, osdi, params, code):
     """Transistors and model at one code from the coldest to the hottest temperature in finer
     steps than the fit's; writes compare.csv and returns the worst difference in V."""
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    steps = round((temps[-1] - temps[0]) / COMPARE_STEP)
-    fine = [temps[0] + COMPARE_STEP * index for index in range(steps + 1)]
-    fine_order = fine if order[0] == temps[0] else fine[::-1]
+    fine, fine_order = corner_temps(COMPARE_STEP)
     sweep = dict(temp_first=fine_order[0], temp_last=fine_order[-1],
                  temp_step=fine_order[1] - fine_order[0], code=code)
 
@@ -54,13 +52,11 @@ def compare_at_code(run_dir, osdi, params, code, temps, order):
                                  nodeset=start_nodeset(vdd))
     text = run_deck(run_dir, "transistors", CURVE_DECK.format(
         what="transistors", circuit=transistors, name="transistors", **sweep), "model")
-    measured = curve(text, "transistors", len(fine))
+    measured = by_temperature(curve(text, "transistors", len(fine)), fine_order, fine)
     model = view.circuit(osdi, params, static_pins(code, vdd))
     text = run_deck(run_dir, "model", CURVE_DECK.format(
         what="model", circuit=model, name="model", **sweep), "model")
-    modelled = curve(text, "model", len(fine))
-    if fine_order[0] != fine[0]:
-        measured, modelled = measured[::-1], modelled[::-1]
+    modelled = by_temperature(curve(text, "model", len(fine)), fine_order, fine)
 
     with open(run_dir / "compare.csv", "w") as handle:
         handle.write(f"# {corner}, code={code}, extracted pair and load against the model\n")
@@ -97,7 +93,7 @@ def main():
         code = None
     if code is not None:
         print(f"code = {code}")
-        error = compare_at_code(run_dir, osdi, params, code, temps, order)
+        error = compare_at_code(run_dir, osdi, params, code)
         print(f"error_mv = {error * 1e3:.4f}")
 
     # The model at every code and temperature of the load run

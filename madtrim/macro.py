@@ -152,18 +152,23 @@ def run_deck(run_dir, name, deck, bench):
     return printout
 
 
-def corner_temps():
+def corner_temps(step=TEMP_STEP):
     """The temperatures from the corner's temp_min to temp_max in whole steps, and their sweep
     order, which starts at the end nearest the corner's own temperature."""
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     temp_min = float(os.environ["SIGNOFF_TEMP_MIN"])
     temp_max = float(os.environ["SIGNOFF_TEMP_MAX"])
-    steps = round((temp_max - temp_min) / TEMP_STEP)
-    temps = [temp_min + TEMP_STEP * index for index in range(steps + 1)]
+    steps = round((temp_max - temp_min) / step)
+    temps = [temp_min + step * index for index in range(steps + 1)]
     if temps[-1] != temp_max or steps < 1:
         raise SystemExit(f"{temp_min:g} to {temp_max:g} C is not a whole number of steps")
     order = temps if abs(corner_temp - temp_min) <= abs(corner_temp - temp_max) else temps[::-1]
     return temps, order
+
+
+def by_temperature(values, order, temps):
+    """Values of a sweep taken in `order`, put back in the order of temps."""
+    return [values[order.index(temp)] for temp in temps]
 
 
 def code_grid(run_dir, bench, extra=()):
@@ -192,8 +197,8 @@ def code_grid(run_dir, bench, extra=()):
         grid_out = run_deck(run_dir, "grid_again", grid_deck(
             CIRCUIT.format(**circuit, nodeset=start), order, vectors), bench)
     tables = parse_grid_tables(grid_out, order, SUBSTEPS, FIRST_STEP, vectors)
-    tables = {kind: {code: [values[order.index(temp)] for temp in temps]
-                     for code, values in table.items()} for kind, table in tables.items()}
+    tables = {kind: {code: by_temperature(values, order, temps) for code, values in table.items()}
+              for kind, table in tables.items()}
     return reading_noise, temps, tables
 
 

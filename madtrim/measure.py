@@ -171,13 +171,13 @@ def vds_margins(text, temp_c, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE
             margins[name] = 1000 * (vds - need)
     if current is None:
         raise MeasureError("no core current line")
-    _check_core_current(current, min_current, max_current)
+    check_core_current(current, min_current, max_current)
     if not margins:
         raise MeasureError("no device lines")
     return margins
 
 
-def _check_core_current(current, min_current, max_current):
+def check_core_current(current, min_current, max_current):
     if current < min_current:
         raise MeasureError(f"core current {current * 1e9:.3g} nA, the reference is not running")
     if current > max_current:
@@ -205,7 +205,7 @@ def _settle_cases(text, min_current, max_current):
             if len(fields) != 3:
                 raise MeasureError(f"unreadable dc line: {line!r}")
             final, current = _number(fields[1], line), _number(fields[2], line)
-            _check_core_current(current, min_current, max_current)
+            check_core_current(current, min_current, max_current)
         elif fields[:1] == ["case"]:
             if len(fields) != 4:
                 raise MeasureError(f"unreadable case line: {line!r}")
@@ -307,7 +307,7 @@ def closed_loop(text, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURRENT
         raise MeasureError(f"unreadable closed line: {' '.join(found[0])!r}")
     line = " ".join(found[0])
     n2, n1 = _number(found[0][1], line), _number(found[0][2], line)
-    _check_core_current(n1, min_current, max_current)
+    check_core_current(n1, min_current, max_current)
     return n2
 
 

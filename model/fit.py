@@ -12,9 +12,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "spice"))
 
 import madtrim_load  # noqa: E402
-from madtrim.macro import (CIRCUIT, ICORE, ILOAD, MID_CODE, SAVES, TOP, code_grid,  # noqa: E402
-                           corner_temps, run_deck, start_nodeset, static_pins)
-from madtrim.measure import MAX_CORE_CURRENT, MIN_CORE_CURRENT  # noqa: E402
+from madtrim.macro import (CIRCUIT, ICORE, ILOAD, MID_CODE, SAVES, TOP, by_temperature,  # noqa: E402
+                           code_grid, corner_temps, run_deck, start_nodeset, static_pins)
+from madtrim.measure import (MAX_CORE_CURRENT, MIN_CORE_CURRENT, MeasureError,  # noqa: E402
+                             check_core_current)
 from madtrim.trim import N_CODES  # noqa: E402
 
 BOLTZMANN_Q = 8.617333262e-5    # V/K
@@ -372,11 +373,12 @@ def source_run(run_dir, temps, order):
         pd_cold_idd=1, pd_hot_idd=1))
     for name in ("temp_icore", "op_icore"):
         for current in vectors[name]:
-            if not MIN_CORE_CURRENT <= current <= MAX_CORE_CURRENT:
-                raise FitError(f"source run: core current {current * 1e9:.3g} nA, "
-                               f"the reference is not at its working point")
+            try:
+                check_core_current(current, MIN_CORE_CURRENT, MAX_CORE_CURRENT)
+            except MeasureError as error:
+                raise FitError(f"source run: {error}") from None
     for name in ("temp_icore", "temp_iload", "temp_idd", "temp_vref"):
-        vectors[name] = [vectors[name][order.index(temp)] for temp in temps]
+        vectors[name] = by_temperature(vectors[name], order, temps)
     vectors["supplies"] = supplies
     vectors["pd_idd"] = vectors["pd_cold_idd"] + vectors["pd_hot_idd"]
     return vectors

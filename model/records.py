@@ -36,15 +36,11 @@ def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     try:
-        params, figures, (noise, grid_temps, _, _) = fit.fit_corner(run_dir)
+        params, figures, (noise, _, _, _) = fit.fit_corner(run_dir)
     except (fit.FitError, TrimError) as error:
         raise SystemExit(f"records: {error}")
-    steps = round((grid_temps[-1] - grid_temps[0]) / TEMP_STEP)
-    temps = [grid_temps[0] + TEMP_STEP * index for index in range(steps + 1)]
-
+    temps, order = corner_temps(TEMP_STEP)
     osdi = view.compile_model(run_dir, "records")
-    _, order = corner_temps()
-    order = temps if order[0] == grid_temps[0] else temps[::-1]
     try:
         table = view.model_grid(run_dir, osdi, params, temps, order, "records")
         draws = trim_draws(table, temps, noise, corner)

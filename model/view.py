@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from madtrim.macro import FIRST_STEP, SUBSTEPS, decoder, grid_deck, run_deck  # noqa: E402
+from madtrim.macro import (FIRST_STEP, SUBSTEPS, by_temperature, decoder, grid_deck,  # noqa: E402
+                           run_deck)
 from madtrim.sweep import parse_grid_tables  # noqa: E402
 
 SOURCE = ROOT / "model" / "madtrim.va"
@@ -60,4 +61,4 @@ def model_grid(run_dir, osdi, params, temps, order, bench):
     model = circuit(osdi, params, decoder(vdd), FIRST_STEP * SUBSTEPS)
     text = run_deck(run_dir, "model_grid", grid_deck(model, order, ()), bench)
     table = parse_grid_tables(text, order, SUBSTEPS, FIRST_STEP, ())["vref"]
-    return {code: [values[order.index(temp)] for temp in temps] for code, values in table.items()}
+    return {code: by_temperature(values, order, temps) for code, values in table.items()}

@@ -198,3 +198,12 @@ def test_macro_decoder_sets_gray_codes_and_ramps_one_pin():
     assert pins[5] == pytest.approx(1.2 * 0.5 / 0.8)
     assert pins[4] == pytest.approx(1.2) and pins[0] == pytest.approx(0)
     assert gray_index(macro.MID_CODE) == macro.FIRST_STEP
+
+
+def test_by_temperature_puts_either_sweep_order_back():
+    from madtrim.macro import by_temperature
+    temps = [0.0, 35.0, 70.0]
+    assert by_temperature([3.0, 2.0, 1.0], [70.0, 35.0, 0.0], temps) == [1.0, 2.0, 3.0]
+    assert by_temperature([1.0, 2.0, 3.0], temps, temps) == [1.0, 2.0, 3.0]
+    with pytest.raises(ValueError):
+        by_temperature([1.0, 2.0, 3.0], temps, [0.0, 10.0, 70.0])
