@@ -1,7 +1,7 @@
 # Madtrim
 PYTHON ?= python3
 CONFIG := signoff/madtrim.toml
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: run test signoff layout pictures plots load deps trim-range crossings model-records clean
 
@@ -33,12 +33,12 @@ pictures: layout
 
 # The datasheet's plots in doc/plots/, from the run folders of the last sign-off run
 plots: deps
-	$(PYTHON) doc/plots.py build/signoff/madtrim
+	$(PYTHON) -m doc.plots build/signoff/madtrim
 
 # Regenerates the load netlist and the switches bench's reference copies
 load:
 	$(PYTHON) spice/madtrim_load.py
-	$(PYTHON) benches/switches_ref.py
+	$(PYTHON) -m benches.switches_ref
 
 # Zero-slope codes at the three corners over 20 mismatch seeds each (record in runs/trim-range.md)
 trim-range: deps layout

@@ -1,19 +1,10 @@
 Madtrim charge: VREF after a sampling ADC draws 40 fC from it, code 31, 2 pF load
-.include spice/madtrim.spice
+.include benches/harness.spice
 
 vsup sup 0 {vdd}
 rsup sup vdd 10
 vlogic logic 0 {vdd}
-rt0 logic t0 1k
-rt1 logic t1 1k
-rt2 logic t2 1k
-rt3 logic t3 1k
-rt4 logic t4 1k
-rt5 0 t5 1k
-rpd 0 pd 1k
-
-xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim
-xcl vref 0 cap_cmim w=36.5u l=36.5u
+xdut vdd vref 0 logic logic logic logic logic 0 madtrim_bench
 
 * A 100 fF sampling capacitor charged from 0 V to VREF takes about 40 fC: 4 uA for 10 ns at 50 us
 isample vref 0 pwl(0 0 50u 0 50.001u 4u 50.009u 4u 50.01u 0)
@@ -21,10 +12,10 @@ isample vref 0 pwl(0 0 50u 0 50.001u 4u 50.009u 4u 50.01u 0)
 .nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44
 
 .control
-save v(vref) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(vref) @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 tran 0.1u 400u 0 1u
-let icore = @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
+let icore = @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 meas tran icore_before find icore at=49u
 if icore_before < 0.5e-9 | icore_before > 50e-9
   echo "charge: core current $&icore_before A before the step, not the reference's own"

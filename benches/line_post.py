@@ -1,12 +1,8 @@
-#!/usr/bin/env python3
 """Line bench figures from the sweep that line.sp writes."""
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from madtrim.measure import (MAX_CORE_CURRENT, MIN_CORE_CURRENT, MeasureError,  # noqa: E402
+from benches.measure import (MAX_CORE_CURRENT, MIN_CORE_CURRENT, MeasureError,
                              headroom, line_sensitivity, read_wrdata, run_log, worst)
 
 LIMIT = 1.5

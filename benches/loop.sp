@@ -1,6 +1,6 @@
 Madtrim loop: phase margins of the N1 and N3 follower loops, DC return ratio of the self-biased loop
 
-.include benches/madtrim_loopbreak.spice
+.include benches/harness.spice
 
 * The return ratio T comes from Middlebrook's double injection (voltage, then current) at
 * each probe, so the operating point is that of the real top and both sides keep their load.
@@ -9,15 +9,7 @@ Madtrim loop: phase margins of the N1 and N3 follower loops, DC return ratio of 
 vsup sup 0 {vdd}
 rsup sup vdd 10
 vlogic logic 0 {vdd}
-rt0 logic t0 1k
-rt1 logic t1 1k
-rt2 logic t2 1k
-rt3 logic t3 1k
-rt4 logic t4 1k
-rt5 0 t5 1k
-rpd 0 pd 1k
-xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 d1 d1f d2 d2m d3 d3f madtrim_loopbreak
-xcl vref 0 cap_cmim w=36.5u l=36.5u
+xdut vdd vref 0 logic logic logic logic logic 0 d1 d1f d2 d2m d3 d3f madtrim_bench_open
 
 * Probes: each voltage source runs from the returning side to the forward side, and each
 * current source injects into the returning side
@@ -29,14 +21,14 @@ vprobe3 d3f d3 dc 0 ac 0
 iprobe3 0 d3 dc 0 ac 0
 
 .control
-save v(d1) v(d1f) v(d2) v(d2m) v(d3) v(d3f) i(vprobe1) i(vprobe2) i(vprobe3) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(d1) v(d1f) v(d2) v(d2m) v(d3) v(d3f) i(vprobe1) i(vprobe2) i(vprobe3) @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 set alive = 1
 
 * Every ac run solves its own operating point, and a solve can land on the low-current
 * point where an earlier one found the live point, so the core current is checked after
 * every run. Nodesets made the repeated solves worse.
 op
-let n1_na = @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]*1e9
+let n1_na = @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]*1e9
 echo "n1_na = $&n1_na"
 if n1_na < 0.5
   set alive = 0
@@ -46,7 +38,7 @@ end
 alter @vprobe1[acmag] = 1
 ac dec 20 1m 100meg
 let tv = -v(d1)/v(d1f)
-let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
 if n1_na < 0.5
   set alive = 0
 end
@@ -55,7 +47,7 @@ end
 alter @vprobe1[acmag] = 0
 alter @iprobe1[acmag] = 1
 ac dec 20 1m 100meg
-let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
 if n1_na < 0.5
   set alive = 0
 end
@@ -95,14 +87,14 @@ end
 alter @vprobe2[acmag] = 1
 ac lin 1 1m 1m
 let tv2 = -v(d2)/v(d2m)
-let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids])*1e9
 if n1_na < 0.5
   set alive = 0
 end
 alter @vprobe2[acmag] = 0
 alter @iprobe2[acmag] = 1
 ac lin 1 1m 1m
-let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids])*1e9
 if n1_na < 0.5
   set alive = 0
 end
@@ -123,14 +115,14 @@ alter @iprobe2[acmag] = 0
 alter @vprobe3[acmag] = 1
 ac dec 20 1m 100meg
 let tv3 = -v(d3)/v(d3f)
-let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
 if n1_na < 0.5
   set alive = 0
 end
 alter @vprobe3[acmag] = 0
 alter @iprobe3[acmag] = 1
 ac dec 20 1m 100meg
-let n1_na = real(@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
 if n1_na < 0.5
   set alive = 0
 end

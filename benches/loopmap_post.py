@@ -1,12 +1,8 @@
-#!/usr/bin/env python3
 """Figures of the self-biased loop's DC map that loopmap.sp writes."""
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from madtrim.measure import (HIGH_CURRENT, MeasureError, closed_loop, crossings,  # noqa: E402
+from benches.measure import (HIGH_CURRENT, MeasureError, closed_loop, crossings,
                              highest_from, log_interpolate, loop_returns, read_wrdata, run_log)
 
 

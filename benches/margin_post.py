@@ -1,12 +1,8 @@
-#!/usr/bin/env python3
 """Margin bench figures from the device lines that margin.sp prints."""
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from madtrim.measure import MeasureError, run_log, vds_margins  # noqa: E402
+from benches.measure import MeasureError, run_log, vds_margins
 
 
 def main():

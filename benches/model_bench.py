@@ -1,33 +1,14 @@
-#!/usr/bin/env python3
 """Model bench: fit the Verilog-A model at this corner, then hold it against the transistors."""
 import os
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "model"))
+from benches.macro import (MID_CODE, by_temperature, circuit, corner_temps, run_deck,
+                           start_nodeset, static_pins, template)
+from benches.sweep import noisy_readings
+from madtrim.trim import N_CODES, TrimError, choose_code
+from model import fit, view
 
-import fit  # noqa: E402
-import view  # noqa: E402
-from madtrim.macro import (CIRCUIT, MID_CODE, TOP, by_temperature, corner_temps,  # noqa: E402
-                           run_deck, start_nodeset, static_pins)
-from madtrim.sweep import noisy_readings  # noqa: E402
-from madtrim.trim import N_CODES, TrimError, choose_code  # noqa: E402
-
-COMPARE_STEP = 5.0
 T_NOMINAL = fit.T_NOMINAL
-
-# VREF over temperature at one code, printed as 'curve NAME v0 v1 ...'
-CURVE_DECK = """Madtrim {what} at code {code}
-{circuit}
-.control
-save v(vref)
-dc temp {temp_first:g} {temp_last:g} {temp_step:g}
-echo "curve {name} $&v(vref)"
-.endc
-.end
-"""
 
 
 def curve(text, name, count):
@@ -37,31 +18,37 @@ def curve(text, name, count):
         raise SystemExit(f"model: {error}")
 
 
+def held_out_temps():
+    """The temperatures half-way between the fit's, which the fit never saw, and their sweep
+    order, which starts at the end nearest the corner's own temperature."""
+    temps, order = corner_temps()
+    held = [(low + high) / 2 for low, high in zip(temps, temps[1:])]
+    return held, held if order[0] == temps[0] else held[::-1]
+
+
 def compare_at_code(run_dir, osdi, params, code):
-    """Transistors and model at one code from the coldest to the hottest temperature in finer
-    steps than the fit's; writes compare.csv and returns the worst difference in V."""
+    """Transistors and model at one code at the held-out temperatures; writes compare.csv and
+    returns the worst difference in V."""
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    fine, fine_order = corner_temps(COMPARE_STEP)
-    sweep = dict(temp_first=fine_order[0], temp_last=fine_order[-1],
-                 temp_step=fine_order[1] - fine_order[0], code=code)
+    held, held_order = held_out_temps()
+    sweep = dict(temp_first=held_order[0], temp_last=held_order[-1],
+                 temp_step=held_order[1] - held_order[0], code=code)
 
-    transistors = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"],
-                                 netlist=os.environ["SIGNOFF_NETLIST"], top=TOP, vdd=vdd,
-                                 decoder=static_pins(code, vdd), position=0,
-                                 nodeset=start_nodeset(vdd))
-    text = run_deck(run_dir, "transistors", CURVE_DECK.format(
+    transistors = circuit(static_pins(code, vdd), vdd, start_nodeset(vdd))
+    text = run_deck(run_dir, "transistors", template("curve").format(
         what="transistors", circuit=transistors, name="transistors", **sweep), "model")
-    measured = by_temperature(curve(text, "transistors", len(fine)), fine_order, fine)
+    measured = by_temperature(curve(text, "transistors", len(held)), held_order, held)
     model = view.circuit(osdi, params, static_pins(code, vdd))
-    text = run_deck(run_dir, "model", CURVE_DECK.format(
+    text = run_deck(run_dir, "model", template("curve").format(
         what="model", circuit=model, name="model", **sweep), "model")
-    modelled = by_temperature(curve(text, "model", len(fine)), fine_order, fine)
+    modelled = by_temperature(curve(text, "model", len(held)), held_order, held)
 
     with open(run_dir / "compare.csv", "w") as handle:
-        handle.write(f"# {corner}, code={code}, extracted pair and load against the model\n")
+        handle.write(f"# {corner}, code={code}, the transistors against the model at "
+                     f"temperatures the fit did not use\n")
         handle.write("temp_c,vref_transistor_v,vref_model_v\n")
-        for temp, a, b in zip(fine, measured, modelled):
+        for temp, a, b in zip(held, measured, modelled):
             handle.write(f"{temp:g},{a:.7f},{b:.7f}\n")
     return max(abs(a - b) for a, b in zip(measured, modelled))
 

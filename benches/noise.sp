@@ -1,19 +1,15 @@
 Madtrim noise: output noise 0.1 Hz to 1 kHz at code 31, .noise estimate
-.include spice/madtrim.spice
+.include benches/harness.spice
 
 vsup sup 0 {vdd} ac 0
 rsup sup vdd 10
-rpd 0 pd 1k
-rh vdd h 1k
-rl 0 l 1k
-xdut vdd 0 vref pd h h h h h l madtrim
-xcl vref 0 cap_cmim w=36.5u l=36.5u
+xdut vdd vref 0 vdd vdd vdd vdd vdd 0 madtrim_bench
 
 .nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44
 
 .control
 op
-let icore = @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
+let icore = @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 if icore < 0.5e-9 | icore > 50e-9
   echo "noise: core current $&icore A at the operating point, not the reference's own"
   quit 1

@@ -1,5 +1,5 @@
 Madtrim pair: V_X against U_T ln 8, the pair fed by its own mirror at code 31
-.include spice/madtrim.spice
+.include benches/harness.spice
 .include spice/madtrim_mirror.spice
 .include spice/madtrim_shift.spice
 .include spice/madtrim_startup.spice
@@ -11,15 +11,7 @@ Madtrim pair: V_X against U_T ln 8, the pair fed by its own mirror at code 31
 vsup sup 0 {vdd}
 rsup sup vdd 10
 vlogic logic 0 {vdd}
-rt0 logic t0 1k
-rt1 logic t1 1k
-rt2 logic t2 1k
-rt3 logic t3 1k
-rt4 logic t4 1k
-rt5 0 t5 1k
-rpd 0 pd 1k
-xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim
-xcl vref 0 cap_cmim w=36.5u l=36.5u
+xdut vdd vref 0 logic logic logic logic logic 0 madtrim_bench
 
 * Near the working point, away from the dead one
 .nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44
@@ -28,12 +20,12 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 but ut 0 v = 8.617333e-5*(temper + 273.15)
 
 .control
-save v(xdut.x) v(xdut.d1) v(xdut.d2) v(ut) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids] @n.xdut.xmirror.xnc2.nsg13_lv_nmos[ids]
+save v(xdut.x) v(xdut.d1) v(xdut.d2) v(ut) @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xmirror.xnc2.nsg13_lv_nmos[ids]
 op
 
 * N1's branch current from its mirror unit, N2's from its cascode
-let n1_na = 1e9*@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
-let n2_na = 1e9*@n.xdut.xmirror.xnc2.nsg13_lv_nmos[ids]
+let n1_na = 1e9*@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+let n2_na = 1e9*@n.xdut.xcore.xmirror.xnc2.nsg13_lv_nmos[ids]
 if n1_na < 0.5 | n1_na > 50 | n2_na < 0.5 | n2_na > 50
   echo "pair_vx: the core is not at its working point"
   quit 1

@@ -1,24 +1,16 @@
 Madtrim power: supply current at idle, then in power-down
-.include spice/madtrim.spice
+.include benches/harness.spice
 
 * Supply through 1 kohm with 100 pF of decoupling (under 0.1 mV of drop at 75 nA), 10 us ramp;
 * code 31 through 1 kohm
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1k
 cdec vdd 0 100p
-rt0 sup t0 1k
-rt1 sup t1 1k
-rt2 sup t2 1k
-rt3 sup t3 1k
-rt4 sup t4 1k
-rt5 0 t5 1k
 
 * PD asserted at 1.5 ms with a 10 us edge, from logic on the same supply
 vshape shape 0 pwl(0 0 1.5m 0 1.51m 1)
 epd pds 0 shape 0 {vdd}
-rpd pds pd 1k
-xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim
-xcl vref 0 cap_cmim w=36.5u l=36.5u
+xdut vdd vref pds sup sup sup sup sup 0 madtrim_bench
 
 .control
 save v(vref) i(vsup)

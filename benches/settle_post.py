@@ -1,12 +1,9 @@
-#!/usr/bin/env python3
 """Settling and peak figures of the transient benches, against the DC value at the same corner and code."""
 import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from madtrim.measure import (MeasureError, overshoot, read_wrdata, release_peaks,  # noqa: E402
+from benches.measure import (MeasureError, overshoot, read_wrdata, release_peaks,
                              run_log, settling)
 
 # Printed for a case that never enters, or leaves again, the 1 mV band: it must fail

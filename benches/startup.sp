@@ -1,5 +1,5 @@
 Madtrim startup: 10 us supply ramp from zero, code 31, 2 pF
-.include spice/madtrim.spice
+.include benches/harness.spice
 
 * Supply through 10 ohm with 100 pF of decoupling at the pin. The DC value is the final
 * supply, so the operating point below is the one the ramp must settle to.
@@ -8,20 +8,12 @@ rsup sup vdd 10
 cdec vdd 0 100p
 
 * Code 31 from logic on the same supply, PD low, each pin through 1 kohm
-rt0 sup t0 1k
-rt1 sup t1 1k
-rt2 sup t2 1k
-rt3 sup t3 1k
-rt4 sup t4 1k
-rt5 0 t5 1k
-rpd 0 pd 1k
-xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim
-xcl vref 0 cap_cmim w=36.5u l=36.5u
+xdut vdd vref 0 sup sup sup sup sup 0 madtrim_bench
 
 .control
-save v(vref) @n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(vref) @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 op
-echo "dc $&v(vref) $&@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]"
+echo "dc $&v(vref) $&@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]"
 
 * A fresh start after the DC point, so that the transient carries nothing from its solve
 reset

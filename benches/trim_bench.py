@@ -1,23 +1,17 @@
-#!/usr/bin/env python3
 """Trim bench: the production trim procedure on the whole circuit, then the box TC."""
 import os
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from madtrim.macro import MID_CODE, code_grid  # noqa: E402
-from madtrim.sweep import noisy_readings  # noqa: E402
-from madtrim.trim import TrimError, box_tc_ppm, choose_code  # noqa: E402
-
-TC_LIMIT = 60.0
+from benches.macro import MID_CODE, code_grid, tc_limit
+from benches.sweep import noisy_readings
+from madtrim.trim import TrimError, box_tc_ppm, choose_code
 
 
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     seed = os.environ["SIGNOFF_SEED"]
+    limit = tc_limit()
     try:
         reading_noise, temps, tables = code_grid(run_dir, "trim")
         curves = tables["vref"]
@@ -34,7 +28,7 @@ def main():
     trimmed = curves[chosen.code]
     print(f"code = {chosen.code}")
     print(f"tc_ppm = {tc:.4f}")
-    print(f"tc_met = {1 if tc <= TC_LIMIT else 0}")
+    print(f"tc_met = {1 if tc <= limit else 0}")
     print(f"tc_pretrim_ppm = {tc_pretrim:.4f}")
     print(f"vref_v = {sum(trimmed) / len(trimmed):.6f}")
     print(f"reading_noise_uv = {reading_noise * 1e6:.2f}")

@@ -1,5 +1,5 @@
 Madtrim wake: PD release after a long power-down and after pulses of 10 us, 1 ms and 100 ms
-.include spice/madtrim.spice
+.include benches/harness.spice
 
 * Two references on their own supplies, code 31, pins through 1 kohm. Each supply comes
 * through 1 kohm with 100 pF of decoupling, which drops under 0.1 mV at 75 nA and keeps
@@ -9,24 +9,16 @@ Madtrim wake: PD release after a long power-down and after pulses of 10 us, 1 ms
 vsupl supl 0 {vdd}
 rsupl supl vddl 1k
 cdecl vddl 0 100p
-rtl supl tl 1k
-rul 0 ul 1k
 vpdl pdls 0 pwl(0 {vdd} 10u {vdd} 11u 0)
-rpdl pdls pdl 1k
-xlong vddl 0 vrefl pdl tl tl tl tl tl ul madtrim
-xcll vrefl 0 cap_cmim w=36.5u l=36.5u
+xlong vddl vrefl pdls supl supl supl supl supl 0 madtrim_bench
 
 vsupp supp 0 {vdd}
 rsupp supp vddp 1k
 cdecp vddp 0 100p
-rtp supp tp 1k
-rup 0 up 1k
 * PD of xpulse: a 0 to 1 V shape scaled to the supply, so that alter can reshape it
 vshape shape 0 pwl(0 0 1 0)
 epd pdps 0 shape 0 {vdd}
-rpdp pdps pdp 1k
-xpulse vddp 0 vrefp pdp tp tp tp tp tp up madtrim
-xclp vrefp 0 cap_cmim w=36.5u l=36.5u
+xpulse vddp vrefp pdps supp supp supp supp supp 0 madtrim_bench
 
 * Long power-down: header open and VDDI discharged, so the mirror supply, the mirror and pair
 * gates, the cascode gate (clamped to VDDI) and the output all sit at ground. The initial solve of
@@ -37,14 +29,14 @@ xclp vrefp 0 cap_cmim w=36.5u l=36.5u
 .nodeset v(xpulse.g)=0.13 v(xpulse.gs)=0.23 v(xpulse.d1)=0.39 v(xpulse.d3)=0.44
 
 .control
-save v(vrefl) v(vrefp) @n.xpulse.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(vrefl) v(vrefp) @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 
 * DC point of the running reference, the value every case must settle to. The nodeset starts
 * it near the working point; a solve that falls back to a transient operating point fails
 * in the post.
 op
 let vref_dc = v(vrefp)
-let icore_dc = @n.xpulse.xmirror.xp2.nsg13_lv_pmos[ids]
+let icore_dc = @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 echo "dc $&vref_dc $&icore_dc"
 
 * A fresh start after the DC point, so that the transient carries nothing from its solve

@@ -1,13 +1,10 @@
-#!/usr/bin/env python3
 """Prints NAME = the worst of the figures a deck printed under the given names."""
 import os
 import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from madtrim.measure import MeasureError, run_log, worst  # noqa: E402
+from benches.measure import MeasureError, run_log, worst
 
 
 def main():

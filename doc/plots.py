@@ -1,20 +1,17 @@
-#!/usr/bin/env python3
 """Datasheet plots in doc/plots/ from the run folders of one sign-off run.
 
-    python3 doc/plots.py build/signoff/madtrim [TRIM_RUNS]
+    python3 -m doc.plots build/signoff/madtrim [TRIM_RUNS]
 
 TRIM_RUNS is a folder of trim runs, every corner's nominal and seeds, in place of ROOT/spec/trim.
 """
 import argparse
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from benches.measure import MeasureError
+from doc.run_folders import (CORNERS, case_start, read_compare, read_spectrum, read_wave,
+                             run_folder, run_views, trim_runs)
 
-from madtrim.datasheet import (CORNERS, case_start, read_compare, read_spectrum,  # noqa: E402
-                               read_wave, run_folder, run_views, trim_runs)
-from madtrim.measure import MeasureError  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 COLORS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 USABLE_CODES = (4, 59)

@@ -1,12 +1,11 @@
 # Draws madtrim_pair and madtrim_load with the kit's PCells (run by `make layout`)
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from spice import madtrim_load
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "spice"))
-import madtrim_load  # noqa: E402
 
 # Pair sizes
 PAIR_UNIT = {"w": "2u", "l": "10u", "ng": 4}      # one half of an N1/N2 unit

@@ -15,8 +15,8 @@ MIN_CODE_SPAN = 1e-3  # V; less than this across all codes: trim has no effect
 HEADER = "temp_c,code,vref_v"
 
 # A tester reading averaged over 100 ms carries the reference's own noise from 0.1 to
-# 10 Hz, 212 uV rms at tt by .noise. Callers that know their own figure pass it in.
-READING_NOISE_V = 212e-6
+# 10 Hz, 225 uV rms at tt by .noise. Callers that know their own figure pass it in.
+READING_NOISE_V = 225e-6
 
 # Refuse a fit whose rms residual exceeds this many times the rms that reading noise
 # alone leaves on an end-point difference (sqrt(2) times the reading noise). With 61

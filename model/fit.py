@@ -2,21 +2,15 @@
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "spice"))
-
-import madtrim_load  # noqa: E402
-from madtrim.macro import (CIRCUIT, ICORE, ILOAD, MID_CODE, SAVES, TOP, by_temperature,  # noqa: E402
-                           code_grid, corner_temps, run_deck, start_nodeset, static_pins)
-from madtrim.measure import (MAX_CORE_CURRENT, MIN_CORE_CURRENT, MeasureError,  # noqa: E402
-                             check_core_current)
-from madtrim.trim import N_CODES  # noqa: E402
+from benches.macro import (ICORE, ILOAD, MID_CODE, SAVES, by_temperature, circuit, code_grid,
+                           corner_temps, run_deck, start_nodeset, static_pins, template)
+from benches.measure import MAX_CORE_CURRENT, MIN_CORE_CURRENT, MeasureError, check_core_current
+from madtrim.trim import N_CODES
+from spice import madtrim_load
 
 BOLTZMANN_Q = 8.617333262e-5    # V/K
 T_NOMINAL = 27.0                # C, the model's T_R
@@ -289,61 +283,11 @@ def parse_curve(text, name, count):
     return found
 
 
-# The source at mid-code with the load as its next stage and no external capacitor: its
-# current and the supply current over temperature, over the supply at T_R, the output
-# impedance at T_R
-SOURCE_DECK = """Madtrim source with its load
-{circuit}
-iout 0 vref dc 0 ac 1
-.control
-save v(vref) i(vsup) {icore} {iload_parts}
-dc temp {temp_first:g} {temp_last:g} {temp_step:g}
-let icore = {icore}
-let iload = {iload}
-let idd = -i(vsup)
-echo "source temp_icore $&icore"
-echo "source temp_iload $&iload"
-echo "source temp_idd $&idd"
-echo "source temp_vref $&v(vref)"
-option temp={tnom:g}
-dc vsup {vdd_min:g} {vdd_max:g} {vdd_step:g}
-let iload = {iload}
-let idd = -i(vsup)
-echo "source supply_iload $&iload"
-echo "source supply_idd $&idd"
-op
-let icore = {icore}
-echo "source op_icore $&icore"
-ac dec 1 {f_low:g} {f_high:g}
-let zreal = real(v(vref))
-let zimag = imag(v(vref))
-echo "source ac_real $&zreal"
-echo "source ac_imag $&zimag"
-.endc
-.end
-"""
-
-# Power-down current, from the running state: PD rises at 10 us and the supply current is
-# averaged over the last millisecond of 3 ms. A DC solve of the power-down state, from any
-# start we tried, now and then failed and fell back to a transient operating point.
-PD_DECK = """Madtrim power-down current
-{circuit}
-.control
-save i(vsup) v(vref)
-option abstol=1e-14 vntol=1e-7 chgtol=1e-16
-option temp={temp_min:g}
-tran 0.2u 3m 0 10u
-meas tran cold avg i(vsup) from=2m to=3m
-let idd = -cold
-echo "source pd_cold_idd $&idd"
-option temp={temp_max:g}
-tran 0.2u 3m 0 10u
-meas tran hot avg i(vsup) from=2m to=3m
-let idd = -hot
-echo "source pd_hot_idd $&idd"
-.endc
-.end
-"""
+# The source at mid-code with the load as its next stage and no external capacitor
+# (benches/templates/source.sp), and the power-down current from the running state: PD rises
+# at 10 us and the supply current is averaged over the last millisecond of 3 ms
+# (benches/templates/power_down.sp). A DC solve of the power-down state, from any start we
+# tried, now and then failed and fell back to a transient operating point.
 
 
 def source_run(run_dir, temps, order):
@@ -351,19 +295,17 @@ def source_run(run_dir, temps, order):
     vdd = float(os.environ["SIGNOFF_VDD"])
     vdd_min = float(os.environ["SIGNOFF_VDD_MIN"])
     vdd_max = float(os.environ["SIGNOFF_VDD_MAX"])
-    circuit = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                   top=TOP, vdd=vdd, decoder=static_pins(MID_CODE, vdd), position=0)
-    running = CIRCUIT.format(**circuit, nodeset=start_nodeset(vdd)).replace(
-        "xcl vref 0 cap_cmim", "* no external capacitor\n* xcl vref 0 cap_cmim")
+    pins = static_pins(MID_CODE, vdd)
+    start = start_nodeset(vdd)
+    running = circuit(pins, vdd, start, bench="madtrim_bench_bare")
     supplies = [vdd_min, (vdd_min + vdd_max) / 2, vdd_max]
-    text = run_deck(run_dir, "source", SOURCE_DECK.format(
+    text = run_deck(run_dir, "source", template("source").format(
         circuit=running, icore=ICORE, iload=ILOAD, iload_parts=SAVES["iload"],
         temp_first=order[0], temp_last=order[-1], temp_step=order[1] - order[0],
         tnom=T_NOMINAL, vdd_min=vdd_min, vdd_max=vdd_max, vdd_step=supplies[1] - vdd_min,
         f_low=F_LOW, f_high=F_HIGH), "model")
-    off = CIRCUIT.format(**circuit, nodeset=start_nodeset(vdd)).replace(
-        "rpd 0 pd 1k", f"vpd pdin 0 pwl(0 0 10u 0 20u {vdd:g})\nrpd pdin pd 1k")
-    text += run_deck(run_dir, "pd", PD_DECK.format(
+    off = circuit(pins, vdd, start, pd=f"pwl(0 0 10u 0 20u {vdd:g})")
+    text += run_deck(run_dir, "pd", template("power_down").format(
         circuit=off, temp_min=temps[0], temp_max=temps[-1]), "model")
     count = len(temps)
     decades = round(math.log10(F_HIGH / F_LOW)) + 1

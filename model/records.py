@@ -1,24 +1,16 @@
-#!/usr/bin/env python3
 """Long records on the model at one corner: every code at every temperature, and the trim
 procedure on that table with 200 draws of tester noise."""
 import os
 import statistics
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "model"))
-
-import fit  # noqa: E402
-import view  # noqa: E402
-from madtrim.macro import corner_temps  # noqa: E402
-from madtrim.sweep import noisy_readings  # noqa: E402
-from madtrim.trim import N_CODES, TrimError, box_tc_ppm, choose_code  # noqa: E402
+from benches.macro import corner_temps, tc_limit
+from benches.sweep import noisy_readings
+from madtrim.trim import N_CODES, TrimError, box_tc_ppm, choose_code
+from model import fit, view
 
 TEMP_STEP = 5.0
 DRAWS = 200
-TC_LIMIT = 60.0
 
 
 def trim_draws(table, temps, noise, corner, draws=DRAWS):
@@ -73,7 +65,8 @@ def main():
     print(f"code_max = {max(codes)}")
     print(f"tc_mean_ppm = {statistics.fmean(tcs):.3f}")
     print(f"tc_max_ppm = {max(tcs):.3f}")
-    print(f"tc_met = {sum(tc <= TC_LIMIT for tc in tcs) / len(tcs):.4f}")
+    limit = tc_limit()
+    print(f"tc_met = {sum(tc <= limit for tc in tcs) / len(tcs):.4f}")
     print(f"fit_mv = {figures['fit_mv']:.4f}")
 
 

@@ -1,33 +1,13 @@
 """The compiled Verilog-A model in ngspice decks, in place of the transistors."""
 import os
 import subprocess
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from benches.macro import (FIRST_STEP, HARNESS, SUBSTEPS, by_temperature, decoder, grid_deck,
+                           run_deck, template)
+from benches.sweep import parse_grid_tables
 
-from madtrim.macro import (FIRST_STEP, SUBSTEPS, by_temperature, decoder, grid_deck,  # noqa: E402
-                           run_deck)
-from madtrim.sweep import parse_grid_tables  # noqa: E402
-
-SOURCE = ROOT / "model" / "madtrim.va"
-
-# Same supply, pins and load as the transistors' decks
-MODEL_CIRCUIT = """.control
-pre_osdi {osdi}
-.endc
-.include {header}
-
-vsup sup 0 {vdd} ac 0
-rsup sup vdd 10
-rpd 0 pd 1k
-vidx idx 0 {position}
-{decoder}
-ndut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim_fit
-xcl vref 0 cap_cmim w=36.5u l=36.5u
-{card}
-"""
+SOURCE = Path(__file__).resolve().parent / "madtrim.va"
 
 
 def model_card(params, name="madtrim_fit"):
@@ -49,9 +29,10 @@ def compile_model(run_dir, bench):
 
 def circuit(osdi, params, pins, position=0):
     """The model's circuit at this corner, its TRIM pins driven by `pins`."""
-    return MODEL_CIRCUIT.format(osdi=osdi, header=os.environ["SIGNOFF_HEADER"],
-                                vdd=float(os.environ["SIGNOFF_VDD"]), position=position,
-                                decoder=pins, card=model_card(params))
+    return template("model_circuit").format(
+        osdi=osdi, header=os.environ["SIGNOFF_HEADER"], harness=HARNESS,
+        vdd=float(os.environ["SIGNOFF_VDD"]), position=position, pins=pins,
+        card=model_card(params))
 
 
 def model_grid(run_dir, osdi, params, temps, order, bench):

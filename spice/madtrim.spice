@@ -1,21 +1,17 @@
-* Madtrim top: connects the blocks and adds estimated wire loads
+* Madtrim top
 .subckt madtrim VDD VSS VREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+xcore VDD VSS VREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDI VBP VBPC G GS X D1 D1 D2 D2 D3 D3
++ madtrim_core
+.ends madtrim
+
+* Blocks and the nets between them. D1, D2 and D3 come as two ports each, which the top joins
+* and the loop benches keep apart: D1F and D3F are the follower sides, D2M the N2 cascode's source.
+.subckt madtrim_core VDD VSS VREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDI VBP VBPC G GS X
++ D1 D1F D2 D2M D3 D3F
 xpd VDD VSS PD PDB VDDI VBPC BS madtrim_pd
 xstart VDD VDDI VSS PD VBP VBPC GS G D3 madtrim_startup
-xmirror VDD VDDI VBP VBPC G GS D1 D2 D3 VREF BS VSS madtrim_mirror
-xshift VDDI D1 G D3 GS VSS madtrim_shift
+xmirror VDD VDDI VBP VBPC G GS D1 D2M D3 VREF BS VSS madtrim_mirror
+xshift VDDI D1F G D3F GS VSS madtrim_shift
 xpair D1 D2 D3 G X GS VSS madtrim_pair
 xload VREF VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 madtrim_load
-
-* Estimated wire loads between the blocks, 2 fF a short local net and 10 fF the long ones.
-* X lies inside the drawn pair, whose extraction carries its wiring.
-xwvbp VBP VSS cparasitic c=10f
-xwvbpc VBPC VSS cparasitic c=10f
-xwg G VSS cparasitic c=5f
-xwgs GS VSS cparasitic c=5f
-xwd1 D1 VSS cparasitic c=2f
-xwd2 D2 VSS cparasitic c=2f
-xwd3 D3 VSS cparasitic c=2f
-xwvref VREF VSS cparasitic c=10f
-xwvddi VDDI VSS cparasitic c=10f
-.ends madtrim
+.ends madtrim_core

@@ -1,14 +1,11 @@
 * Madtrim weak-inversion pair and self-cascode
 .subckt madtrim_pair D1 D2 D3 G X GS VSS
 
-* N1 and N2 share one unit, two devices of 4 fingers 0.5/10 um in series (W/L = 2/20), so the
-* 1:8 ratio is set by unit count alone. The stack doubles the longest length the model covers,
-* because the pair's DIBL turns the swing of N1's drain over temperature into curvature of
-* I_C. Deep weak inversion at 5 nA, below 0.2 V of gate, so tunnelling is negligible.
+* N1, one unit: two 4-finger 0.5/10 um in series (W/L = 2/20), long against DIBL
 xn1a D1 G N1M VSS sg13_lv_nmos w=2u l=10u ng=4
 xn1b N1M G VSS VSS sg13_lv_nmos w=2u l=10u ng=4
 
-* N2, eight units: V_X = U_T ln 8 across N4
+* N2, eight units, so V_X = U_T ln 8
 xn2aa D2 G N2MA VSS sg13_lv_nmos w=2u l=10u ng=4
 xn2ab N2MA G X VSS sg13_lv_nmos w=2u l=10u ng=4
 xn2ba D2 G N2MB VSS sg13_lv_nmos w=2u l=10u ng=4
@@ -26,14 +23,11 @@ xn2gb N2MG G X VSS sg13_lv_nmos w=2u l=10u ng=4
 xn2ha D2 G N2MH VSS sg13_lv_nmos w=2u l=10u ng=4
 xn2hb N2MH G X VSS sg13_lv_nmos w=2u l=10u ng=4
 
-* N3 and N4 are series stacks of one 0.5/5 um unit, so their ratio is set by unit count alone
-* N3, two units (W/L = 0.5/10): saturated top of the self-cascode, carries I_C. Its drain D3
-* is lifted above its gate by the N3 follower, to 6 U_T or more at ff, 70 C.
+* N3, two 0.5/5 um units in series (W/L = 0.5/10), saturated at I_C
 xn3a D3 GS N3M VSS sg13_lv_nmos w=0.5u l=5u
 xn3b N3M GS X VSS sg13_lv_nmos w=0.5u l=5u
 
-* N4, four units (W/L = 0.5/20): triode, carries 2 I_C at V_DS = V_X.
-* S3/S4 = 2 gives i_f/i_r = 5 in N4, which sets I_C near 5 nA at tt.
+* N4, four units (W/L = 0.5/20), triode at 2 I_C; S3/S4 = 2 sets I_C near 5 nA at tt
 xn4a X GS N4M1 VSS sg13_lv_nmos w=0.5u l=5u
 xn4b N4M1 GS N4M2 VSS sg13_lv_nmos w=0.5u l=5u
 xn4c N4M2 GS N4M3 VSS sg13_lv_nmos w=0.5u l=5u

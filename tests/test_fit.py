@@ -1,16 +1,14 @@
 """Short tests of the model fit (model/fit.py) and of the Verilog-A model against its equations."""
 import math
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+from model import fit
 
-import fit  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CASES = Path(__file__).parent / "cases"
 

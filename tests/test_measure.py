@@ -1,7 +1,7 @@
-"""Short tests of the bench figures (madtrim/measure.py)."""
+"""Short tests of the bench figures (benches/measure.py)."""
 import pytest
 
-from madtrim.measure import (MeasureError, check_operating_point, closed_loop, crossings, headroom,
+from benches.measure import (MeasureError, check_operating_point, closed_loop, crossings, headroom,
                              highest_from, interpolate, line_sensitivity, log_interpolate, loop_returns,
                              overshoot, peak_after, read_wrdata, release_peaks, run_log, settle_time,
                              settling, vds_margins, worst)

@@ -6,11 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from model import records
+
 ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "runs" / "model_records.py"
-sys.path.insert(0, str(ROOT / "model"))
-
-import records  # noqa: E402
 
 TEMPS = [0.0, 35.0, 70.0]
 

@@ -1,4 +1,4 @@
-"""Short tests of the datasheet plots' readers (madtrim/datasheet.py) and of doc/plots.py."""
+"""Short tests of the datasheet plots' readers (doc/run_folders.py) and of doc/plots.py."""
 import shutil
 import struct
 import subprocess
@@ -7,14 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from madtrim.datasheet import (CORNERS, case_start, cell_views, describe_views, read_compare,
+from doc.run_folders import (CORNERS, case_start, cell_views, describe_views, read_compare,
                                read_figures, read_spectrum, read_trim, read_wave, run_views,
                                trim_runs)
-from madtrim.measure import MeasureError
+from benches.measure import MeasureError
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-SCRIPT = ROOT / "doc" / "plots.py"
 
 
 # compare.csv
@@ -204,8 +203,8 @@ def make_run(root):
 
 
 def run_script(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "doc.plots", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def png_size(path):

@@ -20,8 +20,8 @@ def run_post(tmp_path, script, log, *args, files=None):
         (tmp_path / name).write_text(text)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="0", SIGNOFF_VDD_MIN="1.08",
                SIGNOFF_VDD_MAX="1.32")
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *args],
-                          env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", f"benches.{script.removesuffix('.py')}", *args],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def test_worst_post_in_both_orders(tmp_path):
@@ -83,7 +83,7 @@ def test_op_post_passes_a_converged_log_and_fails_the_fallback(tmp_path):
 
 def test_op_post_fails_without_a_log(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "missing"))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "op_post.py")], env=env,
+    result = subprocess.run([sys.executable, "-m", "benches.op_post"], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0
 
@@ -147,8 +147,9 @@ def unchecked_benches(config):
     for bench in tomllib.loads(config.read_text()).get("bench", []):
         if "deck" not in bench or not ANALYSIS.search((ROOT / bench["deck"]).read_text()):
             continue
-        scripts = re.findall(r"benches/\S+\.py", bench.get("post", ""))
-        if not any("run_log(" in (ROOT / script).read_text() for script in scripts):
+        modules = re.findall(r"-m (benches\.\w+)", bench.get("post", ""))
+        scripts = [ROOT / (module.replace(".", "/") + ".py") for module in modules]
+        if not any("run_log(" in script.read_text() for script in scripts):
             found.append(bench["name"])
     return found
 
@@ -159,8 +160,7 @@ def test_every_dc_bench_checks_its_operating_point():
 
 def test_generated_netlists_are_up_to_date():
     # A stale copy of the load or the top gives the switches bench a wrong reference
-    sys.path.insert(0, str(ROOT / "benches"))
-    import switches_ref
+    from benches import switches_ref
     assert (ROOT / "benches" / "switches_ref.spice").read_text() == switches_ref.text()
     generated = subprocess.run([sys.executable, str(ROOT / "spice" / "madtrim_load.py"), "--check"],
                                capture_output=True, text=True)

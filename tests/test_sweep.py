@@ -1,9 +1,9 @@
-"""Short tests of the trim bench's sweep reader (madtrim/sweep.py)."""
+"""Short tests of the trim bench's sweep reader (benches/sweep.py)."""
 import math
 
 import pytest
 
-from madtrim.sweep import (gray, gray_index, nodeset, noisy_readings, op_values, parse_grid,
+from benches.sweep import (gray, gray_index, nodeset, noisy_readings, op_values, parse_grid,
                            parse_grid_tables, parse_noise)
 from madtrim.trim import TrimError
 
@@ -184,7 +184,7 @@ def decoder_pins(expressions, idx):
 
 
 def test_macro_decoder_sets_gray_codes_and_ramps_one_pin():
-    from madtrim import macro
+    from benches import macro
     text = macro.decoder(1.2)
     sub = macro.SUBSTEPS
     for step in (0, 1, 21, 42, 63, 64, 85):
@@ -201,7 +201,7 @@ def test_macro_decoder_sets_gray_codes_and_ramps_one_pin():
 
 
 def test_by_temperature_puts_either_sweep_order_back():
-    from madtrim.macro import by_temperature
+    from benches.macro import by_temperature
     temps = [0.0, 35.0, 70.0]
     assert by_temperature([3.0, 2.0, 1.0], [70.0, 35.0, 0.0], temps) == [1.0, 2.0, 3.0]
     assert by_temperature([1.0, 2.0, 3.0], temps, temps) == [1.0, 2.0, 3.0]

@@ -1,39 +1,36 @@
 """The whole macro in the decks of a command bench: netlist, code decoder and sweeps."""
 import os
 import subprocess
+import tomllib
 from pathlib import Path
 
-from madtrim.measure import MeasureError, check_operating_point
-from madtrim.sweep import gray_index, nodeset, op_values, parse_grid_tables, parse_noise
+from benches.measure import MeasureError, check_operating_point
+from benches.sweep import gray_index, nodeset, op_values, parse_grid_tables, parse_noise
 from madtrim.trim import N_CODES
 
-TOP = Path(__file__).resolve().parent.parent / "spice" / "madtrim.spice"
+BENCHES = Path(__file__).resolve().parent
+LIMITS = BENCHES.parent / "signoff" / "madtrim.limits.toml"
+HARNESS = BENCHES / "harness.spice"
+TEMPLATES = BENCHES / "templates"
 TEMP_STEP = 10.0
 
 MID_CODE = 31
 
-# The netlist of every deck: the code is set by one source, VIDX, the step of a Gray-order
-# sweep; a decoder of behavioural sources drives each TRIM pin through 1 kohm, so that one
-# segment changes from one step to the next and the mismatch draw of the sample is kept
-CIRCUIT = """.include {header}
-.include {netlist}
-.include {top}
 
-* Supply through 10 ohm, PD low through 1 kohm
-vsup sup 0 {vdd} ac 0
-rsup sup vdd 10
-rpd 0 pd 1k
-vidx idx 0 {position}
-{decoder}
-xdut vdd 0 vref pd t0 t1 t2 t3 t4 t5 madtrim
-xcl vref 0 cap_cmim w=36.5u l=36.5u
+def tc_limit():
+    """The bound of the row tc_trimmed in the limits file, in ppm/C."""
+    try:
+        rows = tomllib.loads(LIMITS.read_text())["spec"]
+        (bound,) = [row["max"] for row in rows if row.get("name") == "tc_trimmed"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, ValueError) as error:
+        raise SystemExit(f"no bound of tc_trimmed in {LIMITS}: {error}") from None
+    return float(bound)
 
-* Start near the working point, not on the dead one
-{nodeset}
 
-* More Newton iterations a sweep point before ngspice falls back to stepping
-.option itl2=200
-"""
+def template(name):
+    """The text of deck template benches/templates/NAME.sp, to fill with str.format."""
+    return (TEMPLATES / f"{name}.sp").read_text()
+
 
 NODESET = ".nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44 " \
           "v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}"
@@ -41,26 +38,11 @@ NODESET = ".nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.
 # Nets printed at a solved operating point, from which a sweep starts
 NETS = ["g", "gs", "d1", "d2", "d3", "x", "vbp", "vbpc", "vddi"]
 
-ICORE = "@n.xdut.xmirror.xp2.nsg13_lv_pmos[ids]"
+ICORE = "@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]"
 
 # The load's current: the four output cascodes of the mirror
-ILOAD = "(" + " + ".join(f"@n.xdut.xmirror.xpc4{unit}.nsg13_lv_pmos[ids]"
+ILOAD = "(" + " + ".join(f"@n.xdut.xcore.xmirror.xpc4{unit}.nsg13_lv_pmos[ids]"
                          for unit in "abcd") + ")"
-
-# Output noise at mid-code from 0.1 to 10 Hz, the band of a reading averaged over 100 ms
-NOISE_DECK = """Madtrim trim reading noise
-{circuit}
-.control
-op
-let icore = {icore}
-echo "readnoise icore $&icore"
-{nets}
-noise v(vref) vsup dec 20 0.1 10
-setplot noise2
-echo "readnoise vn $&onoise_total"
-.endc
-.end
-"""
 
 # Every code at every temperature, in one nested DC sweep. VIDX runs through a whole cycle of
 # Gray-order codes from mid-code back to mid-code, each step moving one segment's switch gate
@@ -72,25 +54,22 @@ echo "readnoise vn $&onoise_total"
 SUBSTEPS = 10
 FIRST_STEP = gray_index(MID_CODE)
 
-GRID_DECK = """Madtrim code and temperature sweep
-{circuit}
-.control
-save v(idx) v(vref) {saves}
-dc vidx {start} {stop} 1 temp {temp_first:g} {temp_last:g} {temp_step:g}
-echo "grid idx $&v(idx)"
-echo "grid vref $&v(vref)"
-{echoes}
-.endc
-.end
-"""
-
 # Vectors that a grid sweep can print beside idx and vref, and what it saves for them
 GRID_VECTORS = {"icore": ICORE, "iload": ILOAD}
 SAVES = {"iload": " ".join(part.strip(" ()") for part in ILOAD.split("+"))}
 
 
+def circuit(pins, vdd, nodeset_line, position=0, pd="0", bench="madtrim_bench"):
+    """The macro of this corner and sample in its harness, its TRIM pins driven by `pins` and
+    PD by the source value `pd`."""
+    return template("circuit").format(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        harness=HARNESS, vdd=vdd, pd=pd, position=position, pins=pins, bench=bench,
+        nodeset=nodeset_line)
+
+
 def decoder(vdd):
-    """Behavioural sources that drive TRIM pin k, through 1 kohm, to bit k of
+    """Behavioural sources that drive TRIM pin k to bit k of
     gray(step mod 64) at V(idx) = step * SUBSTEPS, and move a changing bit linearly over the
     next 8 points."""
     step = f"(v(idx)/{SUBSTEPS})"
@@ -105,7 +84,6 @@ def decoder(vdd):
     for k in range(6):
         now, after = bit(k, whole), bit(k, f"({whole}+1)")
         lines.append(f"bpin{k} pin{k} 0 v = {vdd:g}*({now} + ({after} - {now})*{ramp})")
-        lines.append(f"rt{k} pin{k} t{k} 1k")
     return "\n".join(lines)
 
 
@@ -119,7 +97,7 @@ def grid_deck(circuit, temps, vectors, start_step=FIRST_STEP):
     unknown = [name for name in vectors if name not in GRID_VECTORS]
     if unknown:
         raise ValueError(f"no grid vector {unknown}")
-    return GRID_DECK.format(
+    return template("grid").format(
         circuit=circuit, start=start_step * SUBSTEPS, stop=(start_step + N_CODES) * SUBSTEPS,
         temp_first=temps[0], temp_last=temps[-1], temp_step=temps[1] - temps[0],
         saves=" ".join(SAVES.get(name, GRID_VECTORS[name]) for name in vectors),
@@ -177,14 +155,13 @@ def code_grid(run_dir, bench, extra=()):
     {kind: {code: [value per temperature]}} for vref, icore and the extra kinds."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     temps, order = corner_temps()
-    circuit = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                   top=TOP, vdd=vdd, decoder=decoder(vdd),
-                   position=FIRST_STEP * SUBSTEPS)
+    pins = decoder(vdd)
+    position = FIRST_STEP * SUBSTEPS
     start = start_nodeset(vdd)
 
     nets = "\n".join(f'echo "opnet {net} $&v(xdut.{net})"' for net in NETS)
-    noise_out = run_deck(run_dir, "noise", NOISE_DECK.format(
-        circuit=CIRCUIT.format(**circuit, nodeset=start), icore=ICORE, nets=nets), bench)
+    noise_out = run_deck(run_dir, "noise", template("noise").format(
+        circuit=circuit(pins, vdd, start, position), icore=ICORE, nets=nets), bench)
     reading_noise = parse_noise(noise_out)
     solved = nodeset(op_values(noise_out, NETS))
 
@@ -192,10 +169,10 @@ def code_grid(run_dir, bench, extra=()):
     # once more from the fixed start instead; a second fallback fails
     vectors = ("icore",) + tuple(extra)
     grid_out, refusal = try_deck(run_dir, "grid", grid_deck(
-        CIRCUIT.format(**circuit, nodeset=solved), order, vectors), bench)
+        circuit(pins, vdd, solved, position), order, vectors), bench)
     if refusal:
         grid_out = run_deck(run_dir, "grid_again", grid_deck(
-            CIRCUIT.format(**circuit, nodeset=start), order, vectors), bench)
+            circuit(pins, vdd, start, position), order, vectors), bench)
     tables = parse_grid_tables(grid_out, order, SUBSTEPS, FIRST_STEP, vectors)
     tables = {kind: {code: by_temperature(values, order, temps) for code, values in table.items()}
               for kind, table in tables.items()}
@@ -203,11 +180,7 @@ def code_grid(run_dir, bench, extra=()):
 
 
 def static_pins(code, vdd):
-    """Sources that hold TRIM pin k, through 1 kohm, at bit k of code."""
+    """Sources that hold TRIM pin k at bit k of code."""
     if not 0 <= code < N_CODES:
         raise ValueError(f"no code {code}")
-    lines = []
-    for k in range(6):
-        lines.append(f"vpin{k} pin{k} 0 {vdd if code >> k & 1 else 0:g}")
-        lines.append(f"rt{k} pin{k} t{k} 1k")
-    return "\n".join(lines)
+    return "\n".join(f"vpin{k} pin{k} 0 {vdd if code >> k & 1 else 0:g}" for k in range(6))

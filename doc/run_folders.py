@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 from typing import NamedTuple
 
-from madtrim.measure import MeasureError, read_wrdata, run_log
+from benches.measure import MeasureError, read_wrdata, run_log
 from madtrim.trim import N_CODES
 
 CORNERS = ("tt", "slow_cold", "fast_hot")

@@ -3,7 +3,7 @@ import math
 import random
 import re
 
-from madtrim.measure import MAX_CORE_CURRENT, MIN_CORE_CURRENT
+from benches.measure import MAX_CORE_CURRENT, MIN_CORE_CURRENT
 from madtrim.trim import N_CODES, TrimError
 
 _GRID = re.compile(r"^grid (\S+) (.*)$")

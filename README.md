@@ -74,7 +74,8 @@ Each block is one hand-written SPICE file in `spice/`, with the reason for each 
 | madtrim_load | 41 fixed units of 0.5/1.4 um and segments of 32, 16, 8, 4, 2 and 1 units, each with its switch | yes |
 | madtrim_startup | start-up that senses core current through a cascode copy and, until it sees it, kicks the mirror gate into D3 and pulls the cascode gate into GS | no |
 | madtrim_pd | PD inverter, supply header, VDDI discharge, cascode-gate clamp to VDDI and the switch of the cascode-bias sink | no |
-| madtrim | top, connects the blocks and adds estimated wire loads between the blocks that are not drawn | no |
+| madtrim_core | the blocks and the nets between them, with D1, D2 and D3 as two ports each so that the loop benches can open them | no |
+| madtrim | top, one madtrim_core with D1, D2 and D3 joined; no estimated loads, which live in the benches' harness | no |
 
 ### Current budget
 
@@ -136,6 +137,6 @@ make test    # unit tests of the trim procedure, the model fit, the bench measur
 
 ## Verification
 
-The benches are plain ngspice decks in `benches/`, run by signoff at tt, slow_cold and fast_hot. Every pin is fed through a real source impedance, VREF carries 2 pF of the kit's MIM capacitor, and every DC reading checks that the core carries its own current, because the self-biased loop also solves at a dead and at a strong-inversion point. Every bench also fails when ngspice fell back to a transient operating point, which balances nothing. Figures that need more than a `.meas` are computed by `madtrim/measure.py` and `madtrim/sweep.py`, which have their own tests.
+The benches are plain ngspice decks in `benches/`, run by signoff at tt, slow_cold and fast_hot. Every pin is fed through a real source impedance, VREF carries 2 pF of the kit's MIM capacitor, and every DC reading checks that the core carries its own current, because the self-biased loop also solves at a dead and at a strong-inversion point. Every bench also fails when ngspice fell back to a transient operating point, which balances nothing. Figures that need more than a `.meas` are computed by `benches/measure.py` and `benches/sweep.py`, which have their own tests. Every deck instances the macro through one harness, `benches/harness.spice`: the pins through 1 kohm, 2 pF of MIM on VREF and the estimated wiring, which each configuration completes with the drawn cells' inner wiring (`benches/wiring_extracted.spice`, empty, or `benches/wiring_schematic.spice`).
 
 The crossings (ff at 70 C and 1.08 V, sf and fs at 27 C, capacitors at wcs with ff transistors and at bcs with ss) were run once outside CI and are recorded in `runs/crossings.md`. The review of the plan and of the first cut, with the test for each finding, is in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`. What is not met yet is listed in `signoff/pending`.
