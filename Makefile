@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/madtrim.toml
 KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: run test signoff layout pictures plots load deps trim-range crossings model-records clean
+.PHONY: run test signoff layout pictures plots load deps trim-range crossings pd-vref model-records clean
 
 # Whole circuit at tt from a supply ramp, printing VREF
 run: deps layout
@@ -52,6 +52,10 @@ CROSSING_BENCHES := func margin loop leak switches power startup line
 crossings: deps layout
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  signoff sim runs/crossings.toml $$bench --corner $$corner || exit 1; done; done
+
+# VREF into 300 ms of power-down at code 63, slow_cold, outside CI (record in runs/pd-vref.md)
+pd-vref: deps layout
+	signoff sim runs/pd_vref.toml pd_vref_transient --corner slow_cold
 
 # Long records on the model at the three corners (record in runs/model-records.md)
 MODEL_CORNERS := tt slow_cold fast_hot

@@ -242,6 +242,57 @@ def release_peaks(text, read, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE
     return final, peaks
 
 
+# The start-up's KICK is a NOR gate on VDD: above this it has fired, at any supply of 1.08 V up
+KICK_FIRED_V = 0.5
+
+
+def _watched(text, read, word):
+    """Wave and release time of each 'WORD NAME FILE START' line, by case NAME.
+
+    Every NAME must be a case of the same log, at most once; a log without such lines gives an
+    empty dict.
+    """
+    names = {fields[1] for fields in (line.strip().strip('"').split() for line in text.splitlines())
+             if fields[:1] == ["case"] and len(fields) > 1}
+    waves = {}
+    for line in text.splitlines():
+        fields = line.strip().strip('"').split()
+        if fields[:1] != [word]:
+            continue
+        if len(fields) != 4:
+            raise MeasureError(f"unreadable {word} line: {line!r}")
+        name, path, start = fields[1], fields[2], _number(fields[3], line)
+        if name not in names:
+            raise MeasureError(f"{word} line for {name}, which is no case")
+        if name in waves:
+            raise MeasureError(f"two {word} lines for {name}")
+        time, (value,) = read(path)
+        waves[name] = time, value, start
+    return waves
+
+
+def kick_peaks(text, read):
+    """Highest start-up KICK voltage after each case's release, from 'kick NAME FILE START' lines."""
+    return {name: peak_after(time, kick, start)[0]
+            for name, (time, kick, start) in _watched(text, read, "kick").items()}
+
+
+def mirror_peaks(text, read, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURRENT):
+    """Highest current of one mirror unit after each case's release, over its value at the end
+    of the case, from 'mirror NAME FILE START' lines: the wake's peak in units of I_C.
+
+    The end value must be a core current, so that a case that never started fails.
+    """
+    ratios = {}
+    for name, (time, current, start) in _watched(text, read, "mirror").items():
+        top = peak_after(time, current, start)[0]
+        end = current[-1]
+        if not min_current <= end <= max_current:
+            raise MeasureError(f"{name}: mirror unit ends at {end:g} A, no core current")
+        ratios[name] = top / end
+    return ratios
+
+
 def peak_after(time, value, start):
     """Highest sample at or after `start`, and its time; the first one where several tie."""
     _check_sweep(time, value)

@@ -2,8 +2,8 @@ Madtrim power: supply current at idle, then in power-down
 .include benches/harness.spice
 
 * Supply through 1 kohm with 100 pF of decoupling (under 0.1 mV of drop at 75 nA), 10 us ramp;
-* code 31 through 1 kohm
-vsup sup 0 pwl(0 0 10u {vdd})
+* code 31 through 1 kohm. A DC solve takes the source's DC value, the transient its ramp.
+vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup sup vdd 1k
 cdec vdd 0 100p
 
@@ -12,8 +12,18 @@ vshape shape 0 pwl(0 0 1.5m 0 1.51m 1)
 epd pds 0 shape 0 {vdd}
 xdut vdd vref pds sup sup sup sup sup 0 madtrim_bench
 
+* Codes 0 and 63 held in power-down, each on its own supply, so that the currents above are
+* those of code 31 alone
+vsup0 sup0 0 {vdd}
+rsup0 sup0 vdd0 1k
+xdut0 vdd0 vref0 sup0 0 0 0 0 0 0 madtrim_bench
+vsup63 sup63 0 {vdd}
+rsup63 sup63 vdd63 1k
+xdut63 vdd63 vref63 sup63 sup63 sup63 sup63 sup63 sup63 sup63 madtrim_bench
+
 .control
-save v(vref) i(vsup)
+save v(vref) i(vsup) v(vref0) v(vref63) i(vsup0) i(vsup63)
++ v(vdd) v(vdd0) v(vdd63) v(xdut.vddi) v(xdut0.vddi) v(xdut63.vddi)
 
 * Tighter absolute tolerances suit nanoamp branches; without them ngspice stops on the
 * ramp at ss, 0 C with a timestep too small
@@ -34,11 +44,38 @@ echo "idd_na = $&idd_na"
 echo "ipd_na = $&ipd_na"
 echo "vref_pd_tran_mv = $&vref_pd_tran_mv"
 
-* VREF discharges through the load only, ever more slowly, so the level a long power-down
-* leaves is taken from the DC point with PD asserted
+* VREF in power-down at codes 0, 31 and 63 from one DC point with PD asserted; the pull-down
+* gives VREF a real path to VSS, so this is the state a long power-down reaches. The DC point
+* runs at the default tolerances; at slow_cold its gmin stepping needs more than the default
+* 100 iterations a step, or it falls back to a transient op that balances nothing.
 alter @vshape[pwl] = [ 0 1 1 1 ]
+option abstol=1e-12 vntol=1e-6 chgtol=1e-14 itl1=2000 itl6=2000
 op
-let vref_pd_mv = v(vref)*1e3
+
+* Every copy powered and off: VDDI discharged and no more than leakage from its supply
+if v(vdd) < 1 | v(vdd0) < 1 | v(vdd63) < 1
+  echo "power: a copy is unpowered at the power-down DC point"
+  quit 1
+end
+if v(xdut.vddi) > 0.05 | v(xdut0.vddi) > 0.05 | v(xdut63.vddi) > 0.05
+  echo "power: VDDI is not discharged at the power-down DC point"
+  quit 1
+end
+if abs(i(vsup)) > 5e-9 | abs(i(vsup0)) > 5e-9 | abs(i(vsup63)) > 5e-9
+  echo "power: more than 5 nA flows at the power-down DC point"
+  quit 1
+end
+
+let vref_pd_code0_mv = v(vref0)*1e3
+let vref_pd_code31_mv = v(vref)*1e3
+let vref_pd_code63_mv = v(vref63)*1e3
+echo "vref_pd_code0_mv = $&vref_pd_code0_mv"
+echo "vref_pd_code31_mv = $&vref_pd_code31_mv"
+echo "vref_pd_code63_mv = $&vref_pd_code63_mv"
+
+* The row's figure, the highest of the three: max(a, b) = (a + b + |a - b|)/2
+let vref_pd_mv = (vref_pd_code0_mv + vref_pd_code31_mv + abs(vref_pd_code0_mv - vref_pd_code31_mv))/2
+let vref_pd_mv = (vref_pd_mv + vref_pd_code63_mv + abs(vref_pd_mv - vref_pd_code63_mv))/2
 echo "vref_pd_mv = $&vref_pd_mv"
 .endc
 .end

@@ -3,8 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from benches.measure import (MeasureError, overshoot, read_wrdata, release_peaks,
-                             run_log, settling)
+from benches.measure import (KICK_FIRED_V, MeasureError, kick_peaks, mirror_peaks, overshoot,
+                             read_wrdata, release_peaks, run_log, settling)
 
 # Printed for a case that never enters, or leaves again, the 1 mV band: it must fail
 NOT_SETTLED_US = 1e6
@@ -24,6 +24,8 @@ def main():
         final, results = settling(text, read)
         _, peaks = release_peaks(text, read)
         worst_peak = overshoot(final, peaks.values())
+        kicks = kick_peaks(text, read)
+        mirrors = mirror_peaks(text, read)
     except MeasureError as error:
         raise SystemExit(f"settle: {error}")
 
@@ -33,6 +35,15 @@ def main():
         worst = max(worst, micro)
         print(f"settle_{name}_us = {micro:.2f}")
         print(f"peak_{name}_v = {peaks[name]:.6f}")
+    # Whether the start-up kicked after each release that the deck watches
+    for name, volts in kicks.items():
+        print(f"kick_{name}_v = {volts:.4f}")
+        print(f"kick_fired_{name} = {int(volts > KICK_FIRED_V)}")
+    # A mirror unit's peak after each release in units of I_C, and the highest of them
+    for name, ratio in mirrors.items():
+        print(f"kick_ic_{name} = {ratio:.2f}")
+    if mirrors:
+        print(f"kick_ic = {max(mirrors.values()):.2f}")
     print(f"vref_dc_v = {final:.6f}")
     print(f"settle_us = {worst:.2f}")
     print(f"overshoot_mv = {worst_peak * 1e3:.2f}")

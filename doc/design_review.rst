@@ -4,7 +4,8 @@ Madtrim design review
 The plan was reviewed before any circuit work by reviewers who had no part in it, and again
 from the specification and the plan alone. Every finding below holds for the plan and is
 owed a test or a run. The first seven came from the first review (R1 to R7), the next three
-from the second (S1 to S3), and B1 to B9 from the review of the first cut as built. A row
+from the second (S1 to S3), B1 to B9 from the review of the first cut as built, and C1 to
+C13 from the third review, of the drawn core and the plan that follows it. A row
 whose test does not pass yet is listed in ``signoff/pending`` with its best figure.
 
 .. list-table::
@@ -146,8 +147,8 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
    * - B7
      - PD release from the long-PD state: VREF peaks at 0.61 to 0.76 V before settling.
      - minor
-     - The peak is reported.
-     - reported row ``wake_overshoot`` (bench ``wake``)
+     - Repaired under C2: the mirror wakes with no current.
+     - row ``wake_overshoot`` (bench ``wake``), at most 50 mV since C2
    * - B8
      - ``python3 -m madtrim.trim`` normalises the printed slope by the mean of all 128
        readings.
@@ -160,4 +161,101 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
      - With N2's drain held from D3 and N3 saturated, the core current follows the supply
        less; 0.45 %/V at tt on the extracted core.
      - reported row ``line_sensitivity_stretch``
-
+   * - C1
+     - fast_hot, 12 to 20 seeds. The self-biased loop returns 0.77 to 0.82 at its working
+       point, so the pair's and self-cascode's mismatch reaches I_C multiplied by about 5:
+       I_C spreads with sigma 15 to 19 %, N1's V_DS margin at mean - 3 sigma is below 0, and
+       the zero-slope code spreads by sigma 5 to 7 codes.
+     - serious
+     - Open: a return at the working point of 0.65 or below, for example S3/S4 = 1, with the
+       pair and load redrawn (plan step 5). Listed in ``signoff/pending``.
+     - to come: own rows on the return (at most 0.65), the margins at mean - 3 sigma over 20
+       seeds and I_C's spread; ``runs/trim-range.md``
+   * - C2
+     - PD release, every corner: VDDI reaches VDD while VBP is near 0 V, each mirror unit
+       carries about 50 I_C, the sense node jumps high and the kick never fires; VREF peaks
+       310 mV above its final value at fast_hot.
+     - serious
+     - VBP is held at VDD in power-down, so the mirror wakes with no current and the
+       start-up's kick brings it up (``doc/failures/wake-mirror-overshoot.md``). The hold
+       was redrawn as a short-gate stack when it cost 0.4 nA of power-down current
+       (``doc/failures/power-down-hold-current.md``).
+     - row ``wake_overshoot`` (at most 50 mV, every corner), row ``wake_kick`` and reported
+       row ``wake_kick_current`` (bench ``wake``)
+   * - C3
+     - Power-down: the on trim switches' gate current flows up the load into VREF, which
+       rests at 4 to 63 mV; the power bench's DC solve lands on a false point near 0 V.
+     - serious
+     - VREF is pulled to VSS in power-down through a stack whose middle node is held at
+       VDDI while running (``doc/failures/power-down-vref-solution.md``).
+     - row ``pd_vref`` at codes 0, 31 and 63 at every corner (bench ``power``); one transient
+       at slow_cold, code 63, in ``runs/pd-vref.md`` (``make pd-vref``)
+   * - C4
+     - 10 us ramp at tt: settling takes 80 us on the schematic and 149 us extracted, since
+       the schematic view lacked the drawn cells' wiring loads; slow_cold has never run with
+       mismatch.
+     - minor
+     - The schematic view carries estimated loads for the drawn cells' wiring (in
+       ``benches/harness.spice``). The seeded runs wait for the new core (plan step 5).
+     - to come: startup and wake over 10 seeds at slow_cold, ``runs/settling-seeds.md``
+   * - C5
+     - fast_hot: 74 nA, with the bias sink at 1.28 I_C through DIBL and the start-up sense at
+       5 nA.
+     - minor
+     - Open: bias sink as a stack matched to N1 at I_C/2, sense at I_C/4 or less (plan step
+       5).
+     - reported row ``current_budget`` (bench ``power``)
+   * - C6
+     - The model bench compared the model on the points it was fitted to.
+     - minor
+     - The fit uses 10 C steps and ``error_mv`` compares only at 5, 15, ..., 65 C.
+     - row ``model_match`` (bench ``model``)
+   * - C7
+     - Comments that disagreed with their devices, and comments of history.
+     - minor
+     - Every comment in ``spice/`` is a label and at most one reason; the history is in
+       ``doc/failures/``.
+     - none
+   * - C8
+     - The pin harness written 23 times, the top copied by the loop-break bench, decks held
+       as Python strings, ``sys.path`` edits.
+     - minor
+     - One harness include (``benches/harness.spice``), the top's blocks in ``madtrim_core``
+       that both tops instance, decks as templates in ``benches/``, an importable package.
+     - none
+   * - C9
+     - 100 ms PD from the running state at slow_cold, once VBP is held off: nothing resets
+       the start-up's sense node, the kick never fires and restart takes milliseconds.
+     - serious
+     - PD pulls the sense node to VSS through a stacked NMOS
+       (``doc/failures/sense-node-reset.md``).
+     - row ``wake_kick``: the wake bench's 100 ms case enters power-down from the running
+       state by a transient and prints whether the kick fired
+   * - C10
+     - fast_hot: halving the bias sink's current lowers the cascode bias so that every
+       mirror unit's V_SD falls by about 53 mV.
+     - serious
+     - Open: the cascode-bias replica's W/L halves with the sink (plan step 5).
+     - row ``vds_margin`` (worst seed) and, to come, its mean - 3 sigma row
+   * - C11
+     - S3/S4 = 1 as worked uses 0.28 um units; at 0.5 um units N3 and N4 exceed the gate
+       area cap, and the N3 follower's sink leaves fast_hot over 60 nA.
+     - serious
+     - Open: the N3/N4 unit is chosen before the redraw, and any unit or area outside the
+       plan's rules is stated with its measured gate-current share (plan step 5).
+     - to come: gate current of each branch at fast_hot; reported row ``current_budget``
+   * - C12
+     - LVS of the whole macro would see the top's estimated wire loads as capacitors with no
+       drawn device.
+     - serious
+     - No estimated load in ``spice/``: they are in ``benches/harness.spice``
+       (``madtrim_wiring``, ``wiring_*.spice``), which only the models configuration and the
+       schematic view use.
+     - to come: LVS of the whole macro (plan step 6)
+   * - C13
+     - fast_hot: a plain two-device VREF pull-down leaks 40 to 80 pA, 0.15 to 0.35 mV of
+       VREF, and the switches bench's reference cancelled it.
+     - serious
+     - The stack's middle node is held at VDDI while running; the leakage bench lists the
+       new devices; the switches reference has no pull-down.
+     - row ``offstate_leak`` (bench ``leak``) and row ``switch_shift`` (bench ``switches``)

@@ -1,5 +1,6 @@
-* Madtrim power-down: header, VDDI discharge, cascode-gate clamp and bias-sink switch
-.subckt madtrim_pd VDD VSS PD PDB VDDI VBPC BS
+* Madtrim power-down: header, VDDI discharge, cascode-gate clamp, mirror-gate hold, bias-sink
+* switch and VREF pull-down
+.subckt madtrim_pd VDD VSS PD PDB VDDI VBPC VBP BS VREF
 
 * PD inverter, long PMOS and stacked NMOS to keep off-state leakage low at ff, 70 C
 xip PDB PD VDD VDD sg13_lv_pmos w=0.15u l=2u
@@ -13,10 +14,25 @@ xhdr VDDI PD VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 xdda VDDI PD DDM VSS sg13_lv_nmos w=0.15u l=0.13u
 xddb DDM PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* VBPC clamp to VDDI, the cascodes' own off rail. Its source is VBPC, so in normal operation
-* it sits at V_GS = -VBPC.
+* VBPC clamp to VDDI, the cascodes' own off rail; in normal operation at V_GS = -VBPC
 xcl VDDI PD VBPC VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* Opens the cascode-bias sink in power-down; about 1 mV drop at 3 nA
+* VBP hold at VDD, so that the mirror wakes with no current. Short devices, since a 0.15/5 um
+* pair tunnelled 0.4 nA from its gate in power-down. While running HBM is held low, so the
+* lower device sits at V_GS = VDD - VBP.
+xhba VBP PDB HBM VDD sg13_lv_pmos w=0.15u l=0.13u
+xhbb HBM PDB VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+* HBM holder, long against leakage in power-down
+xhbl VSS PD HBM VDD sg13_lv_pmos w=0.15u l=2u
+
+* Cascode-bias sink switch, open in power-down; carries 5.9 nA at tt
 xbs BS PDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* VREF pull-down, three minimum NMOS. While running VPM is held at VDDI, so the upper device
+* sits at V_GS = -VREF and the lower two carry all of VDDI
+xvpa VREF PD VPM VSS sg13_lv_nmos w=0.15u l=0.13u
+xvpb VPM PD VPL VSS sg13_lv_nmos w=0.15u l=0.13u
+xvpc VPL PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* VPM hold, minimum size for least gate current from VDDI
+xvph VPM PD VDDI VDD sg13_lv_pmos w=0.15u l=0.13u
 .ends madtrim_pd

@@ -1,15 +1,14 @@
 * Madtrim start-up: senses cascoded core current, kicks the mirror and pulls the cascode gate
 .subckt madtrim_startup VDD VDDI VSS PD VBP VBPC GS G D3
 
-* Sense: a mirror unit through a cascode unit into SNS, against a quarter of a pair unit on G.
-* Current that has not passed a cascode never reaches SNS, so clamped cascodes read as dead.
+* Sense: a mirror unit through a cascode unit into SNS, against half a pair unit's W/L on G;
+* current that has not passed a cascode never reaches SNS, so clamped cascodes read as dead
 xps SP VBP VDDI VDD sg13_lv_pmos w=2u l=10u ng=2
 xpcs SNS VBPC SP VDD sg13_lv_pmos w=1u l=2u
 xns SNS G VSS VSS sg13_lv_nmos w=0.5u l=10u
 * Leaker holds SNS low while the core is dead and both sense devices are off
 xnl SNS VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* 75 fF on SNS and KICK slows the start-up loop below the core's own response. Without it
-* the kick and the sense relax against each other at low supply on a ramp.
+* 75 fF MIM on SNS and on KICK, which slows the start-up loop below the core's own response
 xcsns SNS VSS cap_cmim w=7u l=7u
 
 * KICK = NOR(SNS, PD), from VDD so that PD holds it low while VDDI is off
@@ -19,12 +18,19 @@ xkc KICK SNS VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xkd KICK PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xckick KICK VSS cap_cmim w=7u l=7u
 
-* Kick: VBP into N3's drain D3 through two long devices, which turns the whole mirror on and,
-* through the N3 follower, lifts the self-cascode. A kick into GS itself overdrove N3, pulled
-* D3 and the N2 cascode gate down and let the core collapse after release. Off, the devices
-* sit at V_GS near -D3 (-0.3 to -0.56 V) and leak far below a picoamp.
-xkva VBP KICK KVM VSS sg13_lv_nmos w=0.15u l=2u
-xkvb KVM KICK D3 VSS sg13_lv_nmos w=0.15u l=2u
+* SNS reset to VSS in power-down, three minimum NMOS. While running RSM is held at VDDI, so the
+* upper device sits at V_GS = -SNS; the holder lets go while KICK is high, so that no leakage
+* lifts the SNS of a dead core
+xrsa SNS PD RSM VSS sg13_lv_nmos w=0.15u l=0.13u
+xrsb RSM PD RSL VSS sg13_lv_nmos w=0.15u l=0.13u
+xrsc RSL PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrsh RSM KICK VDDI VDD sg13_lv_pmos w=0.15u l=2u
+
+* Kick: VBP into N3's drain D3, which turns the mirror on and lifts the self-cascode through
+* the N3 follower. 0.15/10 um each, which holds a mirror unit's peak on PD release near
+* 11 I_C at fast_hot; off they sit at V_GS near -D3.
+xkva VBP KICK KVM VSS sg13_lv_nmos w=0.15u l=10u
+xkvb KVM KICK D3 VSS sg13_lv_nmos w=0.15u l=10u
 
 * Cascode pull, VBPC into GS the same way, minimum length, because a long NMOS leaks ten
 * times more at V_GS = 0 at ff, 70 C

@@ -3,7 +3,7 @@ import pytest
 
 from benches.measure import (MeasureError, check_operating_point, closed_loop, crossings, headroom,
                              highest_from, interpolate, line_sensitivity, log_interpolate, loop_returns,
-                             overshoot, peak_after, read_wrdata, release_peaks, run_log, settle_time,
+                             kick_peaks, mirror_peaks, overshoot, peak_after, read_wrdata, release_peaks, run_log, settle_time,
                              settling, vds_margins, worst)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -349,3 +349,54 @@ def test_closed_loop_reads_the_n2_current():
 def test_closed_loop_refuses_bad_lines(text, message):
     with pytest.raises(MeasureError, match=message):
         closed_loop(text)
+
+
+# The start-up's kick after each release
+
+def test_kick_peaks_after_the_release_only_in_both_orders():
+    # KICK is high before the release at 1e-4 s in one case and fires after it in the other
+    before = ([0, 5e-5, 1e-4, 2e-4, 3e-4], [1.2, 1.2, 0.0, 0.05, 0.0])
+    after = ([0, 1e-4, 2e-4, 3e-4], [0.0, 0.0, 1.1, 0.0])
+    for order in (("a", "b"), ("b", "a")):
+        files = {"a": before, "b": after}
+        text = "\n".join(f'"case {n} {n}.txt 1e-4"\n"kick {n} {n}k.txt 1e-4"' for n in order)
+        peaks = kick_peaks(text, fake_reader({f"{n}k.txt": files[n] for n in files}))
+        assert peaks == {"a": pytest.approx(0.05), "b": pytest.approx(1.1)}
+
+
+def test_kick_peaks_refuses_garbled_and_stray_lines():
+    wave = {"k.txt": ([0, 1e-3], [0.0, 1.0])}
+    assert kick_peaks('"case a a.txt 0"', fake_reader(wave)) == {}
+    with pytest.raises(MeasureError, match="no case"):
+        kick_peaks('"case a a.txt 0"\n"kick b k.txt 0"', fake_reader(wave))
+    with pytest.raises(MeasureError, match="unreadable kick"):
+        kick_peaks('"case a a.txt 0"\n"kick a k.txt"', fake_reader(wave))
+    with pytest.raises(MeasureError):
+        kick_peaks('"case a a.txt 0"\n"kick a k.txt 0x1"', fake_reader(wave))
+    with pytest.raises(MeasureError, match="two kick"):
+        kick_peaks('"case a a.txt 0"\n"kick a k.txt 0"\n"kick a k.txt 0"', fake_reader(wave))
+
+
+# A mirror unit's peak after each release, in units of its current at the end
+
+def test_mirror_peaks_in_units_of_the_end_current_in_both_orders():
+    # a: 50 nA before the release at 1e-4 s, which must not count, then 10 nA and 5 nA at the end
+    # b: 20 nA after the release, 4 nA at the end
+    a = ([0, 5e-5, 1e-4, 2e-4, 3e-4], [50e-9, 50e-9, 0.0, 10e-9, 5e-9])
+    b = ([0, 1e-4, 2e-4, 3e-4], [0.0, 0.0, 20e-9, 4e-9])
+    for order in (("a", "b"), ("b", "a")):
+        files = {"a": a, "b": b}
+        text = "\n".join(f'"case {n} {n}.txt 1e-4"\n"mirror {n} {n}m.txt 1e-4"' for n in order)
+        ratios = mirror_peaks(text, fake_reader({f"{n}m.txt": files[n] for n in files}))
+        assert ratios == {"a": pytest.approx(2.0), "b": pytest.approx(5.0)}
+
+
+def test_mirror_peaks_refuse_a_dead_end_and_garbled_lines():
+    dead = {"m.txt": ([0, 1e-3], [30e-9, 1e-12])}
+    with pytest.raises(MeasureError, match="no core current"):
+        mirror_peaks('"case a a.txt 0"\n"mirror a m.txt 0"', fake_reader(dead))
+    wave = {"m.txt": ([0, 1e-3], [30e-9, 5e-9])}
+    with pytest.raises(MeasureError, match="unreadable mirror"):
+        mirror_peaks('"case a a.txt 0"\n"mirror a m.txt"', fake_reader(wave))
+    with pytest.raises(MeasureError, match="no case"):
+        mirror_peaks('"case a a.txt 0"\n"mirror b m.txt 0"', fake_reader(wave))

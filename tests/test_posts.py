@@ -72,6 +72,34 @@ def test_settle_post_prints_peaks_and_the_overshoot(tmp_path):
     assert "overshoot_mv = 240.00" in result.stdout
 
 
+def test_settle_post_prints_whether_the_kick_fired(tmp_path):
+    log = '"dc 0.37 5e-9"\n"case long long.txt 1e-4"\n"kick long longk.txt 1e-4"\n'
+    waves = {"long.txt": " 0.0 0.0\n 1.0e-4 0.0\n 2.0e-4 0.37\n",
+             "longk.txt": " 0.0 0.0\n 1.0e-4 0.0\n 2.0e-4 0.9\n 3.0e-4 0.0\n"}
+    result = run_post(tmp_path, "settle_post.py", log, files=waves)
+    assert result.returncode == 0, result.stderr
+    assert "kick_long_v = 0.9000" in result.stdout
+    assert "kick_fired_long = 1" in result.stdout
+    waves["longk.txt"] = " 0.0 1.2\n 1.0e-4 0.0\n 2.0e-4 0.2\n"
+    result = run_post(tmp_path, "settle_post.py", log, files=waves)
+    assert "kick_fired_long = 0" in result.stdout
+    del waves["longk.txt"]
+    (tmp_path / "longk.txt").unlink()
+    assert run_post(tmp_path, "settle_post.py", log, files=waves).returncode != 0
+
+
+def test_settle_post_prints_the_kick_current_in_units_of_i_c(tmp_path):
+    log = '"dc 0.37 5e-9"\n"case long long.txt 1e-4"\n"mirror long longm.txt 1e-4"\n'
+    waves = {"long.txt": " 0.0 0.0\n 1.0e-4 0.0\n 2.0e-4 0.37\n",
+             "longm.txt": " 0.0 0.0\n 1.0e-4 0.0\n 2.0e-4 40e-9\n 3.0e-4 5e-9\n"}
+    result = run_post(tmp_path, "settle_post.py", log, files=waves)
+    assert result.returncode == 0, result.stderr
+    assert "kick_ic_long = 8.00" in result.stdout
+    assert "kick_ic = 8.00" in result.stdout
+    waves["longm.txt"] = " 0.0 0.0\n 1.0e-4 0.0\n garbled\n"
+    assert run_post(tmp_path, "settle_post.py", log, files=waves).returncode != 0
+
+
 # Failed operating points: each post that a DC bench runs must fail on the fallback
 
 def test_op_post_passes_a_converged_log_and_fails_the_fallback(tmp_path):
