@@ -30,8 +30,9 @@ save v(vref) i(vsup) v(vref0) v(vref63) i(vsup0) i(vsup63)
 option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 
 * Steps of at most 10 us: both averages are over settled stretches, and the edges are
-* breakpoints where ngspice steps finely anyway
-tran 0.2u 12m 0 10u
+* breakpoints where ngspice steps finely anyway. The ramp starts from zero (uic), so no
+* operating point at the full supply is solved first; at slow_cold that solve can fail.
+tran 0.2u 12m 0 10u uic
 
 * Idle current over the last 0.3 ms before PD, power-down current over the last millisecond
 meas tran idle avg i(vsup) from=1.2m to=1.5m
