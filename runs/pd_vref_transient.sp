@@ -15,8 +15,9 @@ xdut vdd vref pds sup sup sup sup sup sup madtrim_bench
 save v(vref) i(vsup)
 option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 
-* 300 ms of power-down in steps of at most 100 us
-tran 1u 301.5m 0 100u
+* 300 ms of power-down in steps of at most 100 us, from a ramp that starts at zero as in the
+* power bench
+tran 1u 301.5m 0 100u uic
 
 * Running state, then VREF after PD
 meas tran vref_run find v(vref) at=1.5m
@@ -52,7 +53,7 @@ echo "ipd_300ms_na = $&ipd_300ms_na"
 
 * The power bench's reading: the DC point with PD asserted, at its tolerances
 alter @vshape[pwl] = [ 0 1 1 1 ]
-option abstol=1e-12 vntol=1e-6 chgtol=1e-14
+option abstol=1e-12 vntol=1e-6 chgtol=1e-14 itl1=2000 itl6=2000
 op
 let vref_dc_mv = v(vref)*1e3
 echo "vref_dc_mv = $&vref_dc_mv"

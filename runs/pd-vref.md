@@ -4,7 +4,7 @@ One transient of the power bench's harness at slow_cold (ss, 1.08 V, 0 C), code 
 
 | Reading | Value |
 |---|---|
-| VREF running, before PD | 0.40593 V |
+| VREF running, before PD | 0.40594 V |
 | Supply current running | 40.74 nA |
 | Time from PD to VREF below 1 mV | 7.0 us |
 | VREF 10 us after PD | 0.30 uV |
