@@ -14,49 +14,52 @@ Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coef
   kick VBP into D3,   N2 x8 ── X ── N4 (triode)    N1 x1        N3 ── GS       madtrim_load ── VREF ── 2 pF
   pull VBPC into GS   madtrim_pair (drawn): pair gate G, weak inversion;       104 unit NMOS (drawn),
        │              self-cascode N3 and N4 sets I_C                          6 segments, TRIM5..0
- PD ───┴── madtrim_pd: inverter, VDDI discharge, VBPC clamp, start-up hold
+ PD ───┴── madtrim_pd: inverter, VDDI discharge, VBPC clamp, VBP hold, VREF pull-down
  VSS ─────────────────────────────────────────────────────────────────────────────────────────────
 ```
 
 ## Results
 
-The table is the datasheet's (`doc/datasheet.md`). The extracted figures come from `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit dbf6ffb (2026-12-24), where madtrim_pair and madtrim_load are simulated from the extraction of their layout (capacitance only) and the other blocks from their schematic. The schematic figures come from `signoff run runs/schematic_view.toml` on the same commit, with every block from its schematic. VREF after 0.5 s of power-down comes from one-off transients of the power bench's deck of that run, outside CI. The typical corner is tt (1.2 V, 27 C); the corners are slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), given as slow_cold / fast_hot, and the spread over 20 fixed mismatch seeds is given as tt / slow_cold / fast_hot where a row runs them. A dash marks a corner where the row is not run, and a miss is marked in bold. The main configuration ends SIGNOFF OPEN, with every unmet item in `signoff/pending`.
+The table is the datasheet's (`doc/datasheet.md`). The extracted figures come from `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit 33c2d4f (2026-12-25), where madtrim_pair and madtrim_load are simulated from the extraction of their layout (capacitance only) and the other blocks from their schematic. The schematic figures come from `signoff run runs/schematic_view.toml` on the same commit, with every block from its schematic. The typical corner is tt (1.2 V, 27 C); the corners are slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), given as slow_cold / fast_hot, and the spread over 20 fixed mismatch seeds is given as tt / slow_cold / fast_hot where a row runs them. A dash marks a corner where the row is not run, and a miss is marked in bold. The main configuration ends SIGNOFF OPEN, with every unmet item in `signoff/pending`; the schematic view, which has no pending list, ends SIGNOFF FAIL on the same open row.
 
 | Row | Limit | Typical, extracted | Corners, extracted | Seeds, extracted | Typical, schematic | Corners, schematic | Seeds, schematic |
 |---|---|---|---|---|---|---|---|
-| VREF at code 31 (V) | 0.22 to 0.55 (0.27 to 0.45 at tt) | 0.399 | 0.446 / 0.360 | | 0.399 | 0.446 / 0.361 | |
-| TC after trim, 0 to 70 C, box method (ppm/C) | 60 | 13.2 | 8.4 / 30.7 | 8.4 to 18.1 / 3.6 to 13.0 / 26.0 to 40.7 | 13.2 | 8.3 / 30.9 | 8.3 to 17.0 / 2.9 to 19.7 / 25.8 to 40.2 |
+| VREF at code 31 (V) | 0.22 to 0.55 (0.27 to 0.45 at tt) | 0.399 | 0.446 / 0.361 | | 0.399 | 0.446 / 0.361 | |
+| TC after trim, 0 to 70 C, box method (ppm/C) | 60 | 13.2 | 8.3 / 32.3 | 8.9 to 16.3 / 3.7 to 11.2 / 22.4 to 39.5 | 13.1 | 8.2 / 32.7 | 6.3 to 14.8 / 3.0 to 12.7 / 24.4 to 39.8 |
 | Trim yield at 60 ppm/C, share of 20 seeds | 0.9 at tt (own rows at the corners) | | | 1.0 / 1.0 / 1.0 | | | 1.0 / 1.0 / 1.0 |
-| Trimmed code | seeds: mean ±3 sigma inside 4 to 59 (plan) | 33 | 25 / 44 | 27 to 45 / 18 to 39 / 38 to 55 | 33 | 25 / 44 | 27 to 48 / 18 to 44 / 38 to 57 |
-| TC at code 31 (ppm/C, reported) | | 25 | 70 / 213 | | 25 | 70 / 214 | |
+| Trimmed code | seeds: mean ±3 sigma inside 4 to 59 (plan) | 33 | 25 / 44 | 26 to 42 / 17 to 36 / 36 to 52; **mean + 3 sigma 59.6 at fast_hot** | 33 | 25 / 44 | 27 to 43 / 18 to 37 / 38 to 53 |
+| TC at code 31 (ppm/C, reported) | | 25 | 70 / 216 | | 25 | 70 / 217 | |
 | VREF at the trimmed code, 0 to 70 C mean (V, reported) | | 0.397 | 0.451 / 0.339 | | 0.397 | 0.451 / 0.339 | |
-| Line sensitivity, 1.08 to 1.32 V, worst of codes 0, 31, 63 (%/V) | 1.5 (0.5 at tt, stretch) | 0.45 | 0.37 / 1.00 | | 0.45 | 0.37 / 1.01 | |
+| Line sensitivity, 1.08 to 1.32 V, worst of codes 0, 31, 63 (%/V) | 1.5 (0.5 at tt, stretch) | 0.45 | 0.37 / 1.01 | | 0.45 | 0.38 / 1.01 | |
 | Lowest supply meeting 1.5 %/V (V) | 1.08 at slow_cold | – | 0.84 / – | | – | 0.84 / – | |
-| Supply current (nA) | 100 at tt (60, stretch) | 54.7 | 40.7 / **74.3, stretch missed** | | 54.7 | 40.7 / 74.3 | |
-| Power-down current (nA) | 1 at fast_hot (own row) | 0.039 | 0.003 / 0.349 | | 0.040 | 0.003 / 0.354 | |
-| VREF in power-down, 0.5 s after PD (mV) | 50 (own row) | **43.7, open** | **62.5 and falling** / 34.5 | | | | |
-| Settling to 1 mV after a 10 us supply ramp (us) | 500 | 149 | 316 / 91 | | 80 | 254 / 102 | |
-| Settling to 1 mV after PD release, worst case (us) | 500 | 143 | 212 / 104 | | 144 | 211 / 109 | |
-| VREF peak above its final value on PD release (mV, reported) | | 214 | 82 / 323 | | 186 | 55 / 297 | |
-| VREF after a 1 ms supply ramp (V) | 0.22 to 0.55 | 0.399 | 0.446 / 0.360 | | 0.399 | 0.446 / 0.361 | |
-| Recovery to 0.1 mV after a 40 fC draw (us, reported) | | 53 | 62 / 46 | | 53 | 62 / 46 | |
-| Output noise, 0.1 Hz to 1 kHz, `.noise` (uV rms, reported) | | 391 | – | | 391 | – | |
-| Model against the transistors at the trimmed code (mV) | 0.3 | 0.074 | 0.050 / 0.107 | | 0.069 | 0.053 / 0.107 | |
+| Supply current (nA) | 100 at tt (60, stretch) | 54.7 | 40.7 / **74.6, stretch missed** | | 54.7 | 40.7 / 74.7 | |
+| Power-down current (nA) | 1 at fast_hot (own row) | 0.072 | 0.011 / 0.872 | | 0.072 | 0.011 / 0.879 | |
+| VREF in power-down, worst of codes 0, 31, 63 (uV) | 50 mV (own row) | 0.12 | 0.02 / 1.2 | | 0.13 | 0.02 / 1.3 | |
+| Settling to 1 mV after a 10 us supply ramp (us) | 500 | 143 | 322 / 93 | | 143 | 314 / 92 | |
+| Settling to 1 mV after PD release, worst case (us) | 500 | 130 | 347 / 92 | | 134 | 338 / 88 | |
+| VREF peak above its final value on PD release, worst case (mV) | 50 (own row) | 0.2 | 1.5 / 30.5 | | 0.0 | 0.6 / 30.9 | |
+| Start-up kick fires after 100 ms of PD from the running state | fires (own row) | yes | yes / yes | | yes | yes / yes | |
+| Peak mirror-unit current on PD release (I_C, reported) | | 8.2 | 2.9 / 11.3 | | 9.0 | 3.2 / 11.8 | |
+| VREF after a 1 ms supply ramp (V) | 0.22 to 0.55 | 0.399 | 0.446 / 0.361 | | 0.399 | 0.446 / 0.361 | |
+| Recovery to 0.1 mV after a 40 fC draw (us, reported) | | 53 | 62 / 46 | | 54 | 63 / 47 | |
+| Output noise, 0.1 Hz to 1 kHz, `.noise` (uV rms, reported) | | 391 | – | | 392 | – | |
+| Model against the transistors at the trimmed code, at 5, 15, ..., 65 C, which the fit does not use (mV) | 0.3 | 0.070 | 0.051 / 0.072 | | 0.063 | 0.055 / 0.076 | |
 | Worst trim segment weight fitted by the model (units) | 0.5 (own row) | 0.088 | 0.123 / 0.077 | | 0.089 | 0.123 / 0.080 | |
 | Return ratio of the self-biased loop at its working point | below 1 (own row) | 0.805 | 0.824 / 0.772 | | 0.805 | 0.824 / 0.772 | |
-| Highest return of the self-biased loop above 30 nA | 0.5 (own row) | **0.61, unmet** | **0.58 / 0.65, unmet** | | 0.61 | 0.58 / 0.65 | |
-| Phase margin, N1 follower loop (deg) | 45 (own row) | 59.2 | 63.7 / 75.1 | | 54.0 | 57.1 / 68.8 | |
-| Phase margin, N3 follower loop (deg) | 45 (own row) | 55.4 | 59.7 / 57.8 | | 59.0 | 62.9 / 62.4 | |
-| Worst V_DS margin (mV) | 0 (own row) | | | – / 15.5 / 10.1 | | | – / 16.6 / 1.4 |
-| Off-state current into core nodes (pA) | 5 at fast_hot (own row) | – | – / 0.59 | | – | – / 0.59 | |
-| VREF shift from the trim switches, codes 0, 31, 63 (mV) | 0.1 at fast_hot (own row) | – | – / 0.060 | | – | – / 0.061 | |
+| Highest return of the self-biased loop above 30 nA | 0.5 (own row) | **0.61, unmet** | **0.58 / 0.65, unmet** | | **0.61** | **0.58 / 0.65** | |
+| Phase margin, N1 follower loop (deg) | 45 (own row) | 59.2 | 63.7 / 75.1 | | 60.6 | 66.1 / 75.5 | |
+| Phase margin, N3 follower loop (deg) | 45 (own row) | 55.4 | 59.7 / 57.8 | | 55.8 | 59.7 / 58.7 | |
+| Worst V_DS margin (mV) | 0 (own row) | | | – / 5.7 / 11.4 | | | – / 9.4 / 7.5 |
+| Off-state current into core nodes (pA) | 5 at fast_hot (own row) | – | – / 0.64 | | – | – / 0.64 | |
+| VREF shift from the trim switches, codes 0, 31, 63 (mV) | 0.1 at fast_hot (own row) | – | – / 0.055 | | – | – / 0.066 | |
 
-The zero-slope codes over corners and seeds are recorded in `runs/trim-range.md`: mean ±3 sigma lies inside codes 4 to 59 at every corner, with 0.7 codes to spare at fast_hot. The trim procedure run 200 times on the model's tables with tester noise picks one of two neighbouring codes at each corner (`runs/model-records.md`). The drawn cells' own rows are in the Layout section.
+The zero-slope codes over corners and seeds of this run are recorded in `runs/trim-range.md`: mean ±3 sigma lies inside codes 4 to 59 at tt and slow_cold, and at fast_hot mean + 3 sigma is 59.6, 0.6 codes past the plan's bound. This run's 20 seeds give other worst cases than the run of the earlier README, which had none of the power-down and start-up devices added since: the worst V_DS margin of 20 seeds moved from 15.5 to 5.7 mV at slow_cold and from 10.1 to 11.4 mV at fast_hot on the extracted core, and the codes at fast_hot from 38 to 55 to 36 to 52. Over these 20 seeds the V_DS margin has a mean of 73.6 mV and sigma of 30.2 mV at slow_cold and 23.2 mV and 7.1 mV at fast_hot, so mean - 3 sigma is below 0 at both (C1 in `doc/design_review.rst`). The trim procedure run 200 times on the model's tables with tester noise picks one of two neighbouring codes at each corner (`runs/model-records.md`). VREF falls below 1 mV within 7 us of PD and ends at the power bench's DC reading (`runs/pd-vref.md`). The drawn cells' own rows are in the Layout section.
 
 What is not met, also listed in `signoff/pending`:
 - The highest return of the self-biased loop above 30 nA is 0.58 to 0.65 against 0.5. The loop has one solution at every corner, and its return falls smoothly from 1 at the working point and passes 0.5 near 48 nA. Of three attempts recorded in `runs/attempts/`, a self-cascode at S3/S4 = 1 meets the row on the schematic, but it redraws the pair and the load and has not been carried into the drawn core yet.
-- VREF in power-down is read by the power bench from a DC solve that lands on a state near 0 V, so its pass is not trusted. After a real power-down VREF settles where the load's leakage balances the leakage into VREF. One-off transients of 0.5 s on the extracted core settle at 43.7 mV at tt and 34.5 mV at fast_hot, against the 50 mV limit, and at slow_cold VREF is still falling at 62.5 mV (`doc/failures/power-down-vref-solution.md`).
-- The supply current at fast_hot is 74 nA, over the 60 nA budget row, which is reported only.
+- The supply current at fast_hot is 74.6 nA, over the 60 nA budget row, which is reported only.
+- The zero-slope code's mean + 3 sigma over 20 seeds at fast_hot is 59.6, past the plan's code 59; the spread comes from the loop's return at its working point (C1).
+- Not built yet, each a row of `signoff/pending`: the loop's return at the working point brought to 0.65 or below with its seeded rows (margins at mean - 3 sigma, I_C's and VREF's spread), the bias sink as a stack, the settling runs over seeds and the branches' gate currents; the drawings of madtrim_mirror, madtrim_shift, madtrim_startup and madtrim_pd, and of the whole macro with its LVS against `spice/`.
 
 ## How it works
 
@@ -72,14 +75,14 @@ Each block is one hand-written SPICE file in `spice/`, with the reason for each 
 | madtrim_shift | N1 follower (four 0.15/10 um in series) and its sink, N3 follower (two 0.5/10 um) and its diode sink, 8.5 x 8.5 um MIM on D1 and 10 x 10 um MIM on D3 | no |
 | madtrim_mirror | PMOS mirror and output cascodes, their bias, the N2 cascode, 75 fF on the cascode gate | no |
 | madtrim_load | 41 fixed units of 0.5/1.4 um and segments of 32, 16, 8, 4, 2 and 1 units, each with its switch | yes |
-| madtrim_startup | start-up that senses core current through a cascode copy and, until it sees it, kicks the mirror gate into D3 and pulls the cascode gate into GS | no |
-| madtrim_pd | PD inverter, supply header, VDDI discharge, cascode-gate clamp to VDDI and the switch of the cascode-bias sink | no |
+| madtrim_startup | start-up that senses core current through a cascode copy and, until it sees it, kicks the mirror gate into D3 and pulls the cascode gate into GS; its sense node is reset in power-down | no |
+| madtrim_pd | PD inverter, supply header, VDDI discharge, cascode-gate clamp to VDDI, mirror-gate hold at VDD, the switch of the cascode-bias sink and the VREF pull-down, whose middle node is held at VDDI while running | no |
 | madtrim_core | the blocks and the nets between them, with D1, D2 and D3 as two ports each so that the loop benches can open them | no |
 | madtrim | top, one madtrim_core with D1, D2 and D3 joined; no estimated loads, which live in the benches' harness | no |
 
 ### Current budget
 
-At tt, 27 C the supply current is 54.7 nA at I_C of about 5 nA. The three core branches (N1, N2, N3) take I_C each, and the cascode-bias sink takes I_C as well (5.9 nA, because it is gated from the pair gate like N1). The start-up sense takes about 3.4 nA, the N1 follower's sink 5.3 nA, the N3 follower's sink about I_C, and the load 4 I_C. At fast_hot the same branches draw 74.3 nA, over the 60 nA budget row, which is reported only.
+At tt, 27 C the supply current is 54.7 nA at I_C of about 5 nA. The three core branches (N1, N2, N3) take I_C each, and the cascode-bias sink takes I_C as well (5.9 nA, because it is gated from the pair gate like N1). The start-up sense takes about 3.4 nA, the N1 follower's sink 5.3 nA, the N3 follower's sink about I_C, and the load 4 I_C. At fast_hot the same branches draw 74.6 nA, over the 60 nA budget row, which is reported only. In power-down the supply draws 0.011 nA at slow_cold, 0.072 nA at tt and 0.87 nA at fast_hot, against the 1 nA row at fast_hot; there about 0.4 nA leaves VBP, which is held at VDD so that the mirror wakes with no current, through the off N2 cascode and pair and the mirror gates' overlap (`doc/failures/power-down-hold-current.md`).
 
 ## Pins
 
@@ -88,10 +91,10 @@ At tt, 27 C the supply current is 54.7 nA at I_C of about 5 nA. The three core b
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | ground and substrate |
 | VREF | output | reference, about 0.40 V at tt, up to 2 pF |
-| PD | input, static | 1 turns every branch off and VREF falls to VSS through the load |
+| PD | input, static | 1 turns every branch off and pulls VREF to VSS |
 | TRIM0 to TRIM5 | input, static | trim code; a set bit shorts its load segment |
 
-Madtrim has no clocked logic. PD and the trim bits are static pins, and the only gates are the PD inverter and the start-up NOR, drawn as transistors, so there is no logic bench or digital flow.
+Madtrim has no clocked logic. PD and the trim bits are static pins, and the only gates are the PD inverter and the start-up NOR, built from transistors, so there is no logic bench or digital flow.
 
 ## Trim at test
 
@@ -122,7 +125,7 @@ A planted layout fault (`tests/faults/pair_n1_to_x.patch`, N1's lower device dra
 
 ## Model
 
-`model/madtrim.va` is a Verilog-A model of the macro with the same pins, for the ADC's own simulations. It follows the ACM equations of the load, with the unit's specific current, the slope factor, the threshold's fall with temperature and its curvature, and the units that each trim segment acts as, fed by the source's current with its temperature law and its supply and output sensitivities. It also carries the output capacitance, the supply current and power-down. It is continuous-time only and compiles with OpenVAF. `model/fit.py` fits a card at each corner from block runs on the transistors that it makes itself: the macro at every code and temperature (the load with its real bias) and at code 31 (the source with its real next stage). The model bench (`benches/model_bench.py`) fits, compiles the model and compares it with the transistors from 0 to 70 C at the code that the trim procedure picks, and at every code. The fitted cards of the three corners and the long records on the model (every code at every temperature, and 200 tester-noise draws of the trim) are in `runs/model/` and `runs/model-records.md`. The model has no start-up circuit, noise or mismatch, so the transistor figures stand for those.
+`model/madtrim.va` is a Verilog-A model of the macro with the same pins, for the ADC's own simulations. It follows the ACM equations of the load, with the unit's specific current, the slope factor, the threshold's fall with temperature and its curvature, and the units that each trim segment acts as, fed by the source's current with its temperature law and its supply and output sensitivities. It also carries the output capacitance, the supply current and power-down. It is continuous-time only and compiles with OpenVAF. `model/fit.py` fits a card at each corner from block runs on the transistors that it makes itself: the macro at every code and temperature (the load with its real bias) and at code 31 (the source with its real next stage). The model bench (`benches/model_bench.py`) fits at 10 C steps, compiles the model and compares it with the transistors at the code that the trim procedure picks at 5, 15, ..., 65 C, which the fit does not use (`error_mv`), and at every code. The fitted cards of the three corners and the long records on the model (every code at every temperature, and 200 tester-noise draws of the trim) are in `runs/model/` and `runs/model-records.md`. The model has no start-up circuit, noise or mismatch, so the transistor figures stand for those.
 
 ## Running it
 
@@ -133,10 +136,10 @@ make run     # draws the core, then the whole circuit at tt from a 10 us supply 
 make test    # unit tests of the trim procedure, the model fit, the bench measurements and the rule script
 ```
 
-`make signoff` runs every configuration: `signoff/madtrim.toml` (the whole macro, with the drawn pair and load simulated from their extraction) and `signoff/madtrim_pair.toml` and `signoff/madtrim_load.toml` (DRC, LVS and extraction of each drawn cell with its own row). CI runs the same. While items in `signoff/pending` are open, the main configuration ends with SIGNOFF OPEN. `make trim-range`, `make crossings` and `make model-records` repeat the records in `runs/`, and `make plots` draws the datasheet's plots into `doc/plots/` from the run folders of the last `make signoff`.
+`make signoff` runs every configuration: `signoff/madtrim.toml` (the whole macro, with the drawn pair and load simulated from their extraction) and `signoff/madtrim_pair.toml` and `signoff/madtrim_load.toml` (DRC, LVS and extraction of each drawn cell with its own row). CI runs the same. While items in `signoff/pending` are open, the main configuration ends with SIGNOFF OPEN. `make trim-range`, `make crossings`, `make model-records` and `make pd-vref` repeat the records in `runs/`, and `make plots` draws the datasheet's plots into `doc/plots/` from the run folders of the last `make signoff`.
 
 ## Verification
 
 The benches are plain ngspice decks in `benches/`, run by signoff at tt, slow_cold and fast_hot. Every pin is fed through a real source impedance, VREF carries 2 pF of the kit's MIM capacitor, and every DC reading checks that the core carries its own current, because the self-biased loop also solves at a dead and at a strong-inversion point. Every bench also fails when ngspice fell back to a transient operating point, which balances nothing. Figures that need more than a `.meas` are computed by `benches/measure.py` and `benches/sweep.py`, which have their own tests. Every deck instances the macro through one harness, `benches/harness.spice`: the pins through 1 kohm, 2 pF of MIM on VREF and the estimated wiring, which each configuration completes with the drawn cells' inner wiring (`benches/wiring_extracted.spice`, empty, or `benches/wiring_schematic.spice`).
 
-The crossings (ff at 70 C and 1.08 V, sf and fs at 27 C, capacitors at wcs with ff transistors and at bcs with ss) were run once outside CI and are recorded in `runs/crossings.md`. The review of the plan and of the first cut, with the test for each finding, is in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`. What is not met yet is listed in `signoff/pending`.
+The crossings (ff at 70 C and 1.08 V, sf and fs at 27 C, capacitors at wcs with ff transistors and at bcs with ss) were run once outside CI and are recorded in `runs/crossings.md`, on an earlier core without the power-down and start-up devices added since; they have not been run again. One 300 ms transient into power-down at slow_cold, code 63, is recorded in `runs/pd-vref.md`, and the comparison of every figure before and after the benches moved onto one harness in `runs/harness-refactor.md`. The review of the plan, of the first cut and of the drawn core, with the test for each finding, is in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`. What is not met yet is listed in `signoff/pending`.
