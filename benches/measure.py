@@ -18,6 +18,11 @@ class MeasureError(ValueError):
 TRANSIENT_OP = "Transient op started"
 
 
+def echo_fields(line):
+    """Words of a log line that a deck's echo printed, without the quotes ngspice may keep."""
+    return line.strip().strip('"').split()
+
+
 def check_operating_point(text):
     """Refuses the log of a run whose operating point fell back to a transient one."""
     if TRANSIENT_OP in text:
@@ -156,7 +161,7 @@ def vds_margins(text, temp_c, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE
     thermal = BOLTZMANN_OVER_Q * (temp_c + 273.15)
     current, margins = None, {}
     for line in text.splitlines():
-        fields = line.strip().strip('"').split()
+        fields = echo_fields(line)
         if fields[:1] == ["icore"] and len(fields) == 2:
             current = _number(fields[1], line)
         elif fields[:1] == ["device"]:
@@ -200,7 +205,7 @@ SETTLE_BAND = 1e-3
 def _settle_cases(text, min_current, max_current):
     final, cases = None, []
     for line in text.splitlines():
-        fields = line.strip().strip('"').split()
+        fields = echo_fields(line)
         if fields[:1] == ["dc"]:
             if len(fields) != 3:
                 raise MeasureError(f"unreadable dc line: {line!r}")
@@ -252,11 +257,11 @@ def _watched(text, read, word):
     Every NAME must be a case of the same log, at most once; a log without such lines gives an
     empty dict.
     """
-    names = {fields[1] for fields in (line.strip().strip('"').split() for line in text.splitlines())
+    names = {fields[1] for fields in (echo_fields(line) for line in text.splitlines())
              if fields[:1] == ["case"] and len(fields) > 1}
     waves = {}
     for line in text.splitlines():
-        fields = line.strip().strip('"').split()
+        fields = echo_fields(line)
         if fields[:1] != [word]:
             continue
         if len(fields) != 4:
@@ -350,7 +355,7 @@ def closed_loop(text, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURRENT
 
     IN1, the N1 current, must be the working point's, or the map is read at the wrong place.
     """
-    found = [line.strip().strip('"').split() for line in text.splitlines()]
+    found = [echo_fields(line) for line in text.splitlines()]
     found = [fields for fields in found if fields[:1] == ["closed"]]
     if len(found) != 1:
         raise MeasureError(f"expected one closed line, found {len(found)}")

@@ -3,7 +3,7 @@ import math
 import random
 import re
 
-from benches.measure import MAX_CORE_CURRENT, MIN_CORE_CURRENT
+from benches.measure import MAX_CORE_CURRENT, MIN_CORE_CURRENT, echo_fields
 from madtrim.trim import N_CODES, TrimError
 
 _GRID = re.compile(r"^grid (\S+) (.*)$")
@@ -144,7 +144,7 @@ def parse_noise(text):
     """
     values = {}
     for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.strip().strip('"').split()
+        fields = echo_fields(line)
         if fields[:1] != ["readnoise"]:
             continue
         if len(fields) != 3 or fields[1] not in ("icore", "vn"):

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 from typing import NamedTuple
 
-from benches.measure import MeasureError, read_wrdata, run_log
+from benches.measure import MeasureError, echo_fields, read_wrdata, run_log
 from madtrim.trim import N_CODES
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -156,7 +156,7 @@ def case_start(folder, file_name):
     """START of the deck's 'case NAME FILE START' line for FILE, from the run's log."""
     starts = []
     for line in run_log(folder).splitlines():
-        fields = line.strip().strip('"').split()
+        fields = echo_fields(line)
         if fields[:1] == ["case"] and len(fields) == 4 and fields[2] == file_name:
             try:
                 starts.append(float(fields[3]))

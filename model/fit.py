@@ -8,7 +8,8 @@ import numpy as np
 
 from benches.macro import (ICORE, ILOAD, MID_CODE, SAVES, by_temperature, circuit, code_grid,
                            corner_temps, run_deck, start_nodeset, static_pins, template)
-from benches.measure import MAX_CORE_CURRENT, MIN_CORE_CURRENT, MeasureError, check_core_current
+from benches.measure import (MAX_CORE_CURRENT, MIN_CORE_CURRENT, MeasureError, check_core_current,
+                            echo_fields)
 from madtrim.trim import N_CODES
 from spice import madtrim_load
 
@@ -266,7 +267,7 @@ def parse_curve(text, name, count):
     """The values of the line 'curve NAME v0 v1 ...', which must appear once with count values."""
     found = None
     for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.strip().strip('"').split()
+        fields = echo_fields(line)
         if fields[:2] != ["curve", name]:
             continue
         if found is not None:
