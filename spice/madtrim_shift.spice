@@ -1,36 +1,48 @@
 * Madtrim level shifts closing the diode connections of N1 and N3
 .subckt madtrim_shift VDDI D1 G D3 GS VSS
 
-* N1 follower, four 0.15/10 um in series (6 um2); its V_GS holds within 25 mV from 0 to 70 C
-xf1a VDDI D1 F1M1 VSS sg13_lv_nmos w=0.15u l=10u
-xf1b F1M1 D1 F1M2 VSS sg13_lv_nmos w=0.15u l=10u
-xf1c F1M2 D1 F1M3 VSS sg13_lv_nmos w=0.15u l=10u
-xf1d F1M3 D1 G VSS sg13_lv_nmos w=0.15u l=10u
+* N1 follower, eight 0.3/10 um in series. Its V_GS moves far less between ss, 0 C and ff, 70 C
+* than that of the 0.15 um units, which gave N1 no V_DS margin at ff, 70 C.
+xf1a VDDI D1 F1M1 VSS sg13_lv_nmos w=0.3u l=10u
+xf1b F1M1 D1 F1M2 VSS sg13_lv_nmos w=0.3u l=10u
+xf1c F1M2 D1 F1M3 VSS sg13_lv_nmos w=0.3u l=10u
+xf1d F1M3 D1 F1M4 VSS sg13_lv_nmos w=0.3u l=10u
+xf1e F1M4 D1 F1M5 VSS sg13_lv_nmos w=0.3u l=10u
+xf1f F1M5 D1 F1M6 VSS sg13_lv_nmos w=0.3u l=10u
+xf1g F1M6 D1 F1M7 VSS sg13_lv_nmos w=0.3u l=10u
+xf1h F1M7 D1 G VSS sg13_lv_nmos w=0.3u l=10u
 
-* N1 follower sink, three 0.15/10 um in series: 5.3 nA at tt, 2.8 nA at ss, 0 C
+* N1 follower sink, ten 0.15/10 um in series: 6 nA at tt, 3.6 nA at ff, 70 C
 xk1a G GS K1M1 VSS sg13_lv_nmos w=0.15u l=10u
 xk1b K1M1 GS K1M2 VSS sg13_lv_nmos w=0.15u l=10u
-xk1c K1M2 GS VSS VSS sg13_lv_nmos w=0.15u l=10u
+xk1c K1M2 GS K1M3 VSS sg13_lv_nmos w=0.15u l=10u
+xk1d K1M3 GS K1M4 VSS sg13_lv_nmos w=0.15u l=10u
+xk1e K1M4 GS K1M5 VSS sg13_lv_nmos w=0.15u l=10u
+xk1f K1M5 GS K1M6 VSS sg13_lv_nmos w=0.15u l=10u
+xk1g K1M6 GS K1M7 VSS sg13_lv_nmos w=0.15u l=10u
+xk1h K1M7 GS K1M8 VSS sg13_lv_nmos w=0.15u l=10u
+xk1i K1M8 GS K1M9 VSS sg13_lv_nmos w=0.15u l=10u
+xk1j K1M9 GS VSS VSS sg13_lv_nmos w=0.15u l=10u
 
-* N1 loop compensation, 108 fF: 54 deg at tt; a larger one slows the start-up at ss, 0 C
-xcc D1 VSS cap_cmim w=8.5u l=8.5u
+* N1 loop compensation, 216 fF
+xcc D1 VSS cap_cmim w=12u l=12u
 
-* N3 follower, two 0.5/10 um in series: D3 sits 0.13 V (ff, 70 C) to 0.27 V (ss, 0 C) above GS
-xf3a VDDI D3 F3M VSS sg13_lv_nmos w=0.5u l=10u
-xf3b F3M D3 GS VSS sg13_lv_nmos w=0.5u l=10u
+* N3 follower, wide and short: D3 sits 0.17 V (ff, 70 C) to 0.3 V (ss, 0 C) above GS, which
+* leaves N3's cascode its V_SD at ss, 0 C
+xf3 VDDI D3 GS VSS sg13_lv_nmos w=4u l=4u
 
-* N3 follower sink, a diode of ten 0.5/5 um pair units in series, about I_C
-xk3a GS GS K3M1 VSS sg13_lv_nmos w=0.5u l=5u
-xk3b K3M1 GS K3M2 VSS sg13_lv_nmos w=0.5u l=5u
-xk3c K3M2 GS K3M3 VSS sg13_lv_nmos w=0.5u l=5u
-xk3d K3M3 GS K3M4 VSS sg13_lv_nmos w=0.5u l=5u
-xk3e K3M4 GS K3M5 VSS sg13_lv_nmos w=0.5u l=5u
-xk3f K3M5 GS K3M6 VSS sg13_lv_nmos w=0.5u l=5u
-xk3g K3M6 GS K3M7 VSS sg13_lv_nmos w=0.5u l=5u
-xk3h K3M7 GS K3M8 VSS sg13_lv_nmos w=0.5u l=5u
-xk3i K3M8 GS K3M9 VSS sg13_lv_nmos w=0.5u l=5u
-xk3j K3M9 GS VSS VSS sg13_lv_nmos w=0.5u l=5u
+* N3 follower sink, a diode of nine 0.15/10 um in series: 5.3 nA at ss, 0 C, 10 nA at ff, 70 C
+xk3a GS GS K3M1 VSS sg13_lv_nmos w=0.15u l=10u
+xk3b K3M1 GS K3M2 VSS sg13_lv_nmos w=0.15u l=10u
+xk3c K3M2 GS K3M3 VSS sg13_lv_nmos w=0.15u l=10u
+xk3d K3M3 GS K3M4 VSS sg13_lv_nmos w=0.15u l=10u
+xk3e K3M4 GS K3M5 VSS sg13_lv_nmos w=0.15u l=10u
+xk3f K3M5 GS K3M6 VSS sg13_lv_nmos w=0.15u l=10u
+xk3g K3M6 GS K3M7 VSS sg13_lv_nmos w=0.15u l=10u
+xk3h K3M7 GS K3M8 VSS sg13_lv_nmos w=0.15u l=10u
+xk3i K3M8 GS VSS VSS sg13_lv_nmos w=0.15u l=10u
 
-* N3 loop compensation, 150 fF
-xc3 D3 VSS cap_cmim w=10u l=10u
+* N3 loop compensation, 384 fF; the N3/N4 gates on GS put the follower's pole near the loop's
+* crossing, so D3 carries the dominant pole well below it
+xc3 D3 VSS cap_cmim w=16u l=16u
 .ends madtrim_shift
