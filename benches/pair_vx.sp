@@ -1,4 +1,4 @@
-Madtrim pair: V_X against U_T ln 8, the pair fed by its own mirror at code 31
+Madtrim pair: V_X against U_T ln 12, the pair fed by its own mirror at code 31
 .include benches/harness.spice
 .include spice/madtrim_mirror.spice
 .include spice/madtrim_shift.spice
@@ -14,7 +14,7 @@ vlogic logic 0 {vdd}
 xdut vdd vref 0 logic logic logic logic logic 0 madtrim_bench
 
 * Near the working point, away from the dead one
-.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44
+.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.34 v(xdut.d1)=0.41 v(xdut.d3)=0.58
 
 * Thermal voltage at the run's temperature, on a node of its own
 but ut 0 v = 8.617333e-5*(temper + 273.15)
@@ -32,14 +32,14 @@ if n1_na < 0.5 | n1_na > 50 | n2_na < 0.5 | n2_na > 50
 end
 
 let vx_mv = 1000*v(xdut.x)
-let ideal_mv = 1000*v(ut)*ln(8)
+let ideal_mv = 1000*v(ut)*ln(12)
 let error_mv = vx_mv - ideal_mv
 let error_pct = 100*error_mv/ideal_mv
 let ratio = n1_na/n2_na
 echo "ic_na = $&n1_na"
 echo "n1_over_n2 = $&ratio"
 echo "vx_mv = $&vx_mv"
-echo "ut_ln8_mv = $&ideal_mv"
+echo "ut_ln12_mv = $&ideal_mv"
 echo "error_mv = $&error_mv"
 echo "error_pct = $&error_pct"
 .endc
