@@ -3,7 +3,8 @@ PYTHON ?= python3
 CONFIG := signoff/madtrim.toml
 KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: run test signoff layout pictures plots load deps trim-range crossings pd-vref model-records clean
+.PHONY: run test signoff layout pictures plots load deps trim-range crossings pd-vref model-records \
+	curvature-knob settling-seeds clean
 
 # Whole circuit at tt from a supply ramp, printing VREF
 run: deps layout
@@ -67,6 +68,24 @@ model-records: deps layout
 	  for file in command.log table.csv draws.csv madtrim.model; do \
 	    cp $(RECORDS)/$$corner/$$file runs/model/$$corner/ || exit 1; done; done
 	$(PYTHON) runs/model_records.py runs/model "\`make model-records\` ($$(date +%F))" > runs/model-records.md
+
+# VREF's bow against the self-cascode ratio at the three corners, on the schematic, outside CI
+# (record in runs/curvature-knob.md)
+KNOB := build/signoff/curvature_knob
+curvature-knob: deps
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim runs/curvature_knob.toml curvature_knob --corner $$corner --samples 0 --out $(KNOB) || exit 1; \
+	  mkdir -p $(KNOB)_all && rm -rf $(KNOB)_all/$$corner && \
+	  cp -r $(KNOB)/spec/curvature_knob/$$corner $(KNOB)_all/ || exit 1; done
+	$(PYTHON) runs/curvature_knob.py report $(KNOB)_all "\`make curvature-knob\` ($$(date +%F))" > runs/curvature-knob.md
+
+# Start-up and wake over 10 mismatch seeds at slow_cold, outside CI (record in runs/settling-seeds.md)
+SETTLING := build/signoff/settling_seeds
+settling-seeds: deps layout
+	signoff sim $(CONFIG) startup --corner slow_cold --samples 10 --out $(SETTLING)_startup
+	signoff sim $(CONFIG) wake --corner slow_cold --samples 10 --out $(SETTLING)_wake
+	$(PYTHON) runs/settling_seeds.py $(SETTLING)_startup/spec/startup $(SETTLING)_wake/spec/wake \
+	  "\`make settling-seeds\` ($$(date +%F))" > runs/settling-seeds.md
 
 clean:
 	rm -rf build

@@ -32,7 +32,7 @@ def template(name):
     return (TEMPLATES / f"{name}.sp").read_text()
 
 
-NODESET = ".nodeset v(xdut.g)=0.13 v(xdut.gs)=0.23 v(xdut.d1)=0.39 v(xdut.d3)=0.44 " \
+NODESET = ".nodeset v(xdut.g)=0.13 v(xdut.gs)=0.34 v(xdut.d1)=0.41 v(xdut.d3)=0.58 " \
           "v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}"
 
 # Nets printed at a solved operating point, from which a sweep starts

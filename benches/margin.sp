@@ -12,6 +12,12 @@ save all
 op
 let icore = @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 echo "icore $&icore"
+
+* I_C and VREF at code 31, for their spread over seeds
+let ic_na = icore*1e9
+let vref_v = v(vref)
+echo "ic_na = $&ic_na"
+echo "vref_v = $&vref_v"
 * One line a device: V_DS and the model's V_DSsat, both as magnitudes. N1 and N2 are
 * stacks of two, so their V_DS is taken across the stack.
 let vds = v(xdut.d1)

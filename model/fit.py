@@ -16,7 +16,7 @@ from spice import madtrim_load
 BOLTZMANN_Q = 8.617333262e-5    # V/K
 T_NOMINAL = 27.0                # C, the model's T_R
 KELVIN = 273.15
-FIXED_UNITS = round(madtrim_load.FIXED_UNITS * madtrim_load.FIXED_UNIT_LENGTH)
+FIXED_UNITS = round(madtrim_load.FIXED_SHORT_UNITS + madtrim_load.FIXED_UNITS * madtrim_load.FIXED_UNIT_LENGTH)
 
 # Segments, LSB first, and their design weights in units
 SEGMENT_UNITS = tuple(1 << bit for bit in range(6))

@@ -42,7 +42,7 @@ xk3g K3M6 GS K3M7 VSS sg13_lv_nmos w=0.15u l=10u
 xk3h K3M7 GS K3M8 VSS sg13_lv_nmos w=0.15u l=10u
 xk3i K3M8 GS VSS VSS sg13_lv_nmos w=0.15u l=10u
 
-* N3 loop compensation, 384 fF; the N3/N4 gates on GS put the follower's pole near the loop's
-* crossing, so D3 carries the dominant pole well below it
-xc3 D3 VSS cap_cmim w=16u l=16u
+* N3 loop compensation, 600 fF. The N3 and N4 gates load GS, so the follower's pole sits near
+* the loop's crossing and D3 must carry the dominant pole well below it: 56 deg at ss, 0 C.
+xc3 D3 VSS cap_cmim w=20u l=20u
 .ends madtrim_shift

@@ -187,6 +187,8 @@ vhigh high 0 1.2
 ndut vdd 0 vref low {pins} madtrim_fit
 .model madtrim_fit madtrim {card}
 cload vref 0 2p
+* The default reltol leaves VREF 0.2 mV off the equations at 107 fixed units
+.options reltol=1e-6
 .control
 dc temp 0 70 35
 echo "curve model $&v(vref)"
