@@ -8,12 +8,17 @@ from spice import madtrim_load
 ROOT = Path(__file__).resolve().parent.parent
 
 # Pair sizes
-PAIR_UNIT = {"w": "2u", "l": "10u", "ng": 4}      # one half of an N1/N2 unit
-CASCODE_UNIT = {"w": "0.5u", "l": "5u", "ng": 1}  # one device of the N3 and N4 stacks
-N2_UNITS = 8
-N3_UNITS = 2
-N4_UNITS = 4
-LOAD_ROW = 16      # load units a row
+PAIR_UNIT = {"w": "2u", "l": "10u", "ng": 4}       # one half of an N1/N2 unit
+CASCODE_UNIT = {"w": "0.3u", "l": "10u", "ng": 1}  # one device of the N3 and N4 stacks
+N2_UNITS = 12
+N3_UNITS = 8
+N4_UNITS = 8
+PAIR_GROUPS = (4, 5, 4)   # units between tie rows, N1 in the middle of the middle group
+CASCODE_ROWS = 4
+
+# Load sizes
+LOAD_ROW = 16      # trimmed units a row
+FIXED_ROW = 3      # fixed devices a row
 
 # Layers
 ACTIV = (1, 0)
@@ -44,6 +49,7 @@ PAD = 0.28          # Metal1 over a gate contact
 BAR = 0.30          # poly bar under a row, also the poly around its contact
 VIA = 0.19
 COLUMN_WIDTH = 0.3
+METAL1_SPACE = 0.18
 
 
 class LayoutError(Exception):
@@ -102,6 +108,7 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.shapes = {}
         self.tracks = {}    # (channel, net) -> [y, x_min, x_max]
+        self.drops = []     # (channel, net, x1, y1, x2, y2) of every Metal1 run to a track
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layout.layer(*layer)).insert(
@@ -150,7 +157,9 @@ class Drawing:
         entry = self.tracks[(channel, net)]
         entry[1], entry[2] = min(entry[1], x), max(entry[2], x)
         reach = VIA / 2 + 0.05
-        self.box(METAL1, x - width / 2, min(y, entry[0]) - reach, x + width / 2, max(y, entry[0]) + reach)
+        box = (x - width / 2, min(y, entry[0]) - reach, x + width / 2, max(y, entry[0]) + reach)
+        self.drops.append((channel, net, *box))
+        self.box(METAL1, *box)
         self.square(VIA1, x, entry[0], VIA)
 
 
@@ -171,8 +180,9 @@ def tied_inside(position, groups):
 
 
 def channel_nets(above, below):
-    """Tracks from the top: gates and nets of the row above, the one net shared by both rows, nets of the row
-    below. Strips from above then stop above every strip from below."""
+    """Tracks from the top: gates and nets of the row above, nets shared by both rows, nets of the row below.
+    Strips from above then stop above every strip from below, except where two shared nets cross, which
+    `crossed_drops` refuses."""
     upper = []
     if above is not None:
         groups = gate_groups(above)
@@ -180,9 +190,18 @@ def channel_nets(above, below):
         upper = list(dict.fromkeys(upper + above.down))
     lower = [] if below is None else list(dict.fromkeys(below.up))
     shared = [net for net in upper if net in lower]
-    if len(shared) > 1:
-        raise LayoutError(f"more than one net shared across a channel: {shared}")
     return [net for net in upper if net not in shared] + shared + [net for net in lower if net not in shared]
+
+
+def crossed_drops(drawing):
+    """Metal1 runs of two nets in one channel that touch or stand closer than M1.b."""
+    found = []
+    for number, (channel, net, *box) in enumerate(drawing.drops):
+        for other_channel, other_net, *other in drawing.drops[number + 1:]:
+            if channel == other_channel and net != other_net and all(
+                    box[k] < other[k + 2] + METAL1_SPACE and other[k] < box[k + 2] + METAL1_SPACE for k in (0, 1)):
+                found.append((channel, net, other_net))
+    return found
 
 
 def place_row(drawing, devices):
@@ -273,9 +292,11 @@ def build(drawing, stack, columns, ports):
             # the PCell's own strip is short of Metal1's minimum area (M1.d) at these widths
             length = max(length, MIN_STRIP)
             drawing.box(METAL1, strip_x - STRIP_WIDTH / 2, strip_y - length / 2, strip_x + STRIP_WIDTH / 2, strip_y + length / 2)
+            if is_dummy:
+                continue
             if net in row.up:
                 drawing.to_track(strip_x, strip_y, index, net)
-            elif net in row.down and not is_dummy:
+            elif net in row.down:
                 drawing.to_track(strip_x, strip_y, index + 1, net)
 
         bar_bottom = base + min(shape.poly_bottom for shape in shapes) - BAR
@@ -306,6 +327,10 @@ def build(drawing, stack, columns, ports):
                 drawing.box(METAL1, x - STRIP_WIDTH / 2, contact_y, x + STRIP_WIDTH / 2, strip_y)
             if tied_inside(position, groups):
                 drawing.to_track(contact_x, contact_y, index + 1, "VSS", PAD)
+
+    crossed = crossed_drops(drawing)
+    if crossed:
+        raise LayoutError(f"{name}: Metal1 runs of two nets meet in a channel: {crossed[:3]}")
 
     # VSS tracks end on the left tie
     for (channel, net), track in drawing.tracks.items():
@@ -377,35 +402,68 @@ def pair():
     # N1 in the middle unit of the middle group, N2 around it; every unit is drawn alike
     units = [("D2", f"N2M{chr(ord('A') + n)}", "X") for n in range(N2_UNITS)]
     units.insert(N2_UNITS // 2, ("D1", "N1M", "VSS"))
-    if len(units) % 3:
-        raise LayoutError("the pair is drawn as three groups of units")
-    per_group = len(units) // 3
-    stack = [Tap()]
-    for group in range(3):
+    if sum(PAIR_GROUPS) != len(units) or PAIR_GROUPS != PAIR_GROUPS[::-1]:
+        raise LayoutError(f"groups {PAIR_GROUPS} do not place {len(units)} units symmetrically")
+    stack, start = [Tap()], 0
+    for size in PAIR_GROUPS:
         stack.append(Row(framed(dummy(unit))))
-        for drain, middle, source in units[group * per_group:(group + 1) * per_group]:
+        for drain, middle, source in units[start:start + size]:
             stack.append(Row(framed(Device(unit, middle, "G", drain)), up=[drain], down=[middle]))
             stack.append(Row(framed(Device(unit, source, "G", middle)), up=[middle], down=[source]))
         stack.append(Row(framed(dummy(unit))))
         stack.append(Tap())
+        start += size
 
-    # N3 and N4 interleaved with N3 centred (N4 N3 N4 N4 N3 N4), one device a slot
-    n4 = [("X" if k == 0 else f"N4M{k}", "VSS" if k == N4_UNITS - 1 else f"N4M{k + 1}") for k in range(N4_UNITS)]
-    n3 = [("D3" if k == 0 else f"N3M{k}", "X" if k == N3_UNITS - 1 else f"N3M{k + 1}") for k in range(N3_UNITS)]
-    slots = interleave(len(n4), len(n3))
-    pick = {"N4": iter(n4), "N3": iter(n3)}
-    cascodes = []
-    for kind in slots:
-        drain, source = next(pick[kind])
-        cascodes.append(Device(cascode, source, "GS", drain))
-    up = ["X", "D3", *(f"N3M{k}" for k in range(1, N3_UNITS))]
-    down = [*(f"N4M{k}" for k in range(1, N4_UNITS)), "VSS"]
-    blank = [dummy(cascode) for _ in range(len(cascodes) + 2)]
-    stack += [Row(blank), Row([dummy(cascode), *cascodes, dummy(cascode)], up=up, down=down), Row(blank), Tap()]
+    blank = [dummy(cascode) for _ in range((N3_UNITS + N4_UNITS) // CASCODE_ROWS + 2)]
+    stack += [Row(blank), *cascode_rows(cascode), Row(blank), Tap()]
 
     first = RING + EDGE + drawing.shape(finger).active.right + GAP
     columns = {net: first + 2.0 + offset for offset, net in enumerate(["G", "X", "D2", "D1", "D3", "GS"])}
     return build(drawing, stack, columns, ["D1", "D2", "D3", "G", "X", "GS", "VSS"])
+
+
+def cascode_rows(size):
+    """N3 and N4 in rows of N3 N4 N4 N3 and N4 N3 N3 N4, so that both centroids sit in the middle.
+
+    N3 runs down the rows from D3 and N4 up them from VSS, each left to right in even rows and right to
+    left in odd ones. Every link between two rows is then a pair of strips that no strip of the other
+    stack's link stands under or over.
+    """
+    per_row = (N3_UNITS + N4_UNITS) // CASCODE_ROWS
+    if N3_UNITS != N4_UNITS or per_row * CASCODE_ROWS != N3_UNITS + N4_UNITS or per_row % 4:
+        raise LayoutError("N3 and N4 are drawn as equal stacks in rows of N3 N4 N4 N3")
+    n3 = [("D3" if k == 0 else f"N3M{k}", "X" if k == N3_UNITS - 1 else f"N3M{k + 1}") for k in range(N3_UNITS)]
+    n4 = [("X" if k == 0 else f"N4M{k}", "VSS" if k == N4_UNITS - 1 else f"N4M{k + 1}") for k in range(N4_UNITS)]
+    half = per_row // 2
+
+    rows = []
+    for row in range(CASCODE_ROWS):
+        slots = interleave(half, half)
+        if row % 2:
+            slots = ["N4" if kind == "N3" else "N3" for kind in slots]
+        from_bottom = CASCODE_ROWS - 1 - row
+        pick = {"N3": n3[row * half:(row + 1) * half], "N4": n4[from_bottom * half:(from_bottom + 1) * half]}
+        devices = [None] * per_row
+        for kind, chain in pick.items():
+            places = [k for k, slot in enumerate(slots) if slot == kind]
+            for place, (drain, source) in zip(places if row % 2 == 0 else places[::-1], chain):
+                devices[place] = Device(size, source, "GS", drain)
+        rows.append(devices)
+
+    # links go to the row that shares them, other nets to the nearer edge of the block
+    nets = [{net for device in devices for net in (device.source, device.drain)} for devices in rows]
+    stack = []
+    for row, devices in enumerate(rows):
+        above = nets[row - 1] if row else set()
+        below = nets[row + 1] if row + 1 < len(rows) else set()
+        up, down = [], []
+        for net in sorted(nets[row]):
+            if net in above or net not in below and row < CASCODE_ROWS / 2:
+                up.append(net)
+            else:
+                down.append(net)
+        stack.append(Row([dummy(size), *devices, dummy(size)], up=up, down=down))
+    return stack
 
 
 def interleave(many, few):
@@ -423,6 +481,7 @@ def interleave(many, few):
 def load():
     drawing = Drawing("madtrim_load")
     unit, switch = size_of(madtrim_load.UNIT), size_of(madtrim_load.SWITCH)
+    fixed = size_of(madtrim_load.FIXED_UNIT)
 
     # the stack from VREF down, as the generator names it, and each segment's switches
     chain, switches, top = [], {}, "VREF"
@@ -436,13 +495,15 @@ def load():
         else:
             switches[bit] = [(top, f"TRIM{bit}", bottom)]
         top = bottom
+    ends = [index for index, (_, _, source) in enumerate(chain) if source.startswith("T")]
+    tail = []
     for index in range(madtrim_load.FIXED_UNITS):
         below = "VSS" if index == madtrim_load.FIXED_UNITS - 1 else f"F{index + 1}"
-        chain.append((chain[-1][2], "VREF", below))
-    ends = [index for index, (_, _, source) in enumerate(chain) if source.startswith("T")]
+        tail.append((tail[-1][2] if tail else chain[-1][2], "VREF", below))
 
     # rows of units, the chain running right to left so that every unit conducts the same way
     rows = [chain[start:start + LOAD_ROW] for start in range(0, len(chain), LOAD_ROW)]
+    fixed_rows = [tail[start:start + FIXED_ROW] for start in range(0, len(tail), FIXED_ROW)]
     beside = {}
     for bit, index in zip(madtrim_load.SEGMENTS, ends):
         beside.setdefault(index // LOAD_ROW, []).append(bit)
@@ -465,6 +526,15 @@ def load():
         devices.append(dummy(unit))
         row_devices.append(devices)
     blank = [dummy(unit, at=first)] + [dummy(unit, abut=k > 0) for k in range(LOAD_ROW)] + [dummy(unit)]
+
+    # the fixed devices in rows of their own below, from the left tie
+    for units in fixed_rows:
+        devices = [dummy(fixed)]
+        for position, (drain, gate, source) in enumerate(reversed(units)):
+            devices.append(Device(fixed, source, gate, drain, abut=position > 0))
+        devices.append(dummy(fixed))
+        row_devices.append(devices)
+    fixed_blank = [dummy(fixed)] + [dummy(fixed, abut=k > 0) for k in range(FIXED_ROW)] + [dummy(fixed)]
 
     # each net leaves its row towards the row that shares it, else up; VREF and VSS go down to the gate tracks
     def strip_nets(devices):
@@ -491,7 +561,7 @@ def load():
             else:
                 up.append(net)
         stack.append(Row(devices, up=up, down=down))
-    stack += [Row(blank), Tap()]
+    stack += [Row(fixed_blank), Tap()]
 
     shape = drawing.shape(unit)
     finger = (shape.fingers[0].left + shape.fingers[0].right) / 2 - shape.active.left
