@@ -495,6 +495,8 @@ def load():
         else:
             switches[bit] = [(top, f"TRIM{bit}", bottom)]
         top = bottom
+    for index in range(madtrim_load.FIXED_SHORT_UNITS):
+        chain.append((chain[-1][2], "VREF", f"G{index + 1}"))
     ends = [index for index, (_, _, source) in enumerate(chain) if source.startswith("T")]
     tail = []
     for index in range(madtrim_load.FIXED_UNITS):
