@@ -31,10 +31,11 @@ let in1 = @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 let in2 = @n.xdut.xcore.xmirror.xnc2.nsg13_lv_nmos[ids]
 echo "closed $&in2 $&in1"
 
-* Five points a decade. Past what the mirror diode can carry (about 2 uA at tt) the N2
-* drains fall below X and then below ground and return a negative current. That reads as
-* a return below 1, which is right because the loop cannot reach those currents.
-dc vdecade 0 5 0.2
+* Twenty points a decade: with five the solver lost the point past 4 uA at slow_cold. Past
+* what the mirror diode can carry (about 2 uA at tt) the N2 drains fall below X and then below
+* ground and return a negative current. That reads as a return below 1, which is right
+* because the loop cannot reach those currents.
+dc vdecade 0 5 0.05
 let forced = 0.3e-9*10^v(decade)
 let returned = i(vreturn)
 wrdata loopmap.txt forced returned v(d2m)

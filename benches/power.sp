@@ -48,9 +48,12 @@ echo "vref_pd_tran_mv = $&vref_pd_tran_mv"
 * VREF in power-down at codes 0, 31 and 63 from one DC point with PD asserted; the pull-down
 * gives VREF a real path to VSS, so this is the state a long power-down reaches. The DC point
 * runs at the default tolerances; at slow_cold its gmin stepping needs more than the default
-* 100 iterations a step, or it falls back to a transient op that balances nothing.
+* 100 iterations a step, or it falls back to a transient op that balances nothing. The shunt
+* on every node is 1e12 ohm here, not 1e14: the powered-down core's long stacks leave dozens
+* of nodes held by nothing but femtoamps, and at slow_cold no stepping found them. On VREF
+* the shunt sits beside the pull-down's tens of kilohms.
 alter @vshape[pwl] = [ 0 1 1 1 ]
-option abstol=1e-12 vntol=1e-6 chgtol=1e-14 itl1=2000 itl6=2000
+option abstol=1e-12 vntol=1e-6 chgtol=1e-14 itl1=2000 itl6=2000 rshunt=1e12
 op
 
 * Every copy powered and off: VDDI discharged and no more than leakage from its supply

@@ -12,7 +12,6 @@ UNIT = "w=0.5u l=1.4u"
 FIXED_SHORT_UNITS = 16
 FIXED_UNITS = 13
 FIXED_UNIT = "w=0.4u l=8u"
-FIXED_UNIT_LENGTH = (8 / 0.4) / (1.4 / 0.5)   # one long device in units of W/L, for the model
 SEGMENTS = [5, 4, 3, 2, 1, 0]   # bit order from VREF down, MSB next to VREF
 SWITCH = "w=0.15u l=0.13u"
 DOUBLE_SWITCH_BITS = {0, 1}     # low segments sit near ground, where one off switch leaks
