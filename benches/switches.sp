@@ -40,7 +40,7 @@ save v(vref0) v(vrefr0) v(vref31) v(vrefr31) v(vref63) v(vrefr63)
 + @n.xdut63.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xref63.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 + @n.xdut31.xcore.xmirror.xpc4a.nsg13_lv_pmos[ids] @n.xdut31.xcore.xmirror.xpc4b.nsg13_lv_pmos[ids] @n.xdut31.xcore.xmirror.xpc4c.nsg13_lv_pmos[ids] @n.xdut31.xcore.xmirror.xpc4d.nsg13_lv_pmos[ids]
 + @n.xdut63.xcore.xmirror.xpc4a.nsg13_lv_pmos[ids] @n.xdut63.xcore.xmirror.xpc4b.nsg13_lv_pmos[ids] @n.xdut63.xcore.xmirror.xpc4c.nsg13_lv_pmos[ids] @n.xdut63.xcore.xmirror.xpc4d.nsg13_lv_pmos[ids]
-+ v(vref63) v(vrefr63) v(xdut31.xcore.xload.t0) v(xdut31.xcore.xload.t1) v(xdut31.xcore.xload.t2) v(xdut31.xcore.xload.t3) v(xdut31.xcore.xload.t4) v(xdut31.xcore.xload.t5) v(xdut63.xcore.xload.t0) v(xdut63.xcore.xload.t1) v(xdut63.xcore.xload.t2) v(xdut63.xcore.xload.t3) v(xdut63.xcore.xload.t4) v(xdut63.xcore.xload.t5) v(xref31.xcore.xload.t0) v(xref31.xcore.xload.t1) v(xref31.xcore.xload.t2) v(xref31.xcore.xload.t3) v(xref31.xcore.xload.t4) v(xref31.xcore.xload.t5) v(xref63.xcore.xload.t0) v(xref63.xcore.xload.t1) v(xref63.xcore.xload.t2) v(xref63.xcore.xload.t3) v(xref63.xcore.xload.t4) v(xref63.xcore.xload.t5)
++ v(vref63) v(vrefr63) v(xdut31.xcore.xload.t0) v(xdut31.xcore.xload.t1) v(xdut31.xcore.xload.t2) v(xdut31.xcore.xload.t3) v(xdut31.xcore.xload.t4) v(xdut31.xcore.xload.t5) v(xdut63.xcore.xload.t0) v(xdut63.xcore.xload.t1) v(xdut63.xcore.xload.t2) v(xdut63.xcore.xload.t3) v(xdut63.xcore.xload.t4) v(xdut63.xcore.xload.t5) v(xdut63.xcore.xload.t6) v(xref31.xcore.xload.t0) v(xref31.xcore.xload.t1) v(xref31.xcore.xload.t2) v(xref31.xcore.xload.t3) v(xref31.xcore.xload.t4) v(xref31.xcore.xload.t5) v(xref63.xcore.xload.t0) v(xref63.xcore.xload.t1) v(xref63.xcore.xload.t2) v(xref63.xcore.xload.t3) v(xref63.xcore.xload.t4) v(xref63.xcore.xload.t5) v(xref63.xcore.xload.t6)
 op
 
 * The extracted load has no device names to probe, so each on-resistance starts from the
@@ -79,7 +79,7 @@ alter @r.xref63.xcore.xload.rshort3[resistance] = ron63_3
 let drop63_4 = v(xdut63.xcore.xload.t5) - v(xdut63.xcore.xload.t4)
 let ron63_4 = drop63_4/iload63
 alter @r.xref63.xcore.xload.rshort4[resistance] = ron63_4
-let drop63_5 = v(vref63) - v(xdut63.xcore.xload.t5)
+let drop63_5 = v(xdut63.xcore.xload.t6) - v(xdut63.xcore.xload.t5)
 let ron63_5 = drop63_5/iload63
 alter @r.xref63.xcore.xload.rshort5[resistance] = ron63_5
 op
@@ -105,7 +105,7 @@ let ron63_3 = @r.xref63.xcore.xload.rshort3[resistance]*op1.drop63_3/(v(xref63.x
 alter @r.xref63.xcore.xload.rshort3[resistance] = ron63_3
 let ron63_4 = @r.xref63.xcore.xload.rshort4[resistance]*op1.drop63_4/(v(xref63.xcore.xload.t5) - v(xref63.xcore.xload.t4))
 alter @r.xref63.xcore.xload.rshort4[resistance] = ron63_4
-let ron63_5 = @r.xref63.xcore.xload.rshort5[resistance]*op1.drop63_5/(v(vrefr63) - v(xref63.xcore.xload.t5))
+let ron63_5 = @r.xref63.xcore.xload.rshort5[resistance]*op1.drop63_5/(v(xref63.xcore.xload.t6) - v(xref63.xcore.xload.t5))
 alter @r.xref63.xcore.xload.rshort5[resistance] = ron63_5
 op
 

@@ -18,7 +18,7 @@ CASCODE_ROWS = 4
 
 # Load sizes
 LOAD_ROW = 16      # trimmed units a row
-FIXED_ROW = 3      # fixed devices a row
+FIXED_ROW = 5      # fixed devices a row
 
 # Layers
 ACTIV = (1, 0)
@@ -483,8 +483,14 @@ def load():
     unit, switch = size_of(madtrim_load.UNIT), size_of(madtrim_load.SWITCH)
     fixed = size_of(madtrim_load.FIXED_UNIT)
 
-    # the stack from VREF down, as the generator names it, and each segment's switches
-    chain, switches, top = [], {}, "VREF"
+    # the stack from VREF down, as the generator names it: the long devices, the segments with
+    # their switches, and the short fixed units
+    tail, node = [], "VREF"
+    for index in range(madtrim_load.FIXED_UNITS):
+        below = f"T{len(madtrim_load.SEGMENTS)}" if index == madtrim_load.FIXED_UNITS - 1 else f"F{index + 1}"
+        tail.append((node, "VREF", below))
+        node = below
+    chain, switches, top = [], {}, node
     for bit in madtrim_load.SEGMENTS:
         bottom = f"T{bit}"
         for index in range(1 << bit):
@@ -496,12 +502,9 @@ def load():
             switches[bit] = [(top, f"TRIM{bit}", bottom)]
         top = bottom
     for index in range(madtrim_load.FIXED_SHORT_UNITS):
-        chain.append((chain[-1][2], "VREF", f"G{index + 1}"))
+        below = "VSS" if index == madtrim_load.FIXED_SHORT_UNITS - 1 else f"G{index + 1}"
+        chain.append((chain[-1][2], "VREF", below))
     ends = [index for index, (_, _, source) in enumerate(chain) if source.startswith("T")]
-    tail = []
-    for index in range(madtrim_load.FIXED_UNITS):
-        below = "VSS" if index == madtrim_load.FIXED_UNITS - 1 else f"F{index + 1}"
-        tail.append((tail[-1][2] if tail else chain[-1][2], "VREF", below))
 
     # rows of units, the chain running right to left so that every unit conducts the same way
     rows = [chain[start:start + LOAD_ROW] for start in range(0, len(chain), LOAD_ROW)]
@@ -517,9 +520,19 @@ def load():
                 devices.append(Device(switch, source, gate, drain, abut=number > 0))
         return devices
 
+    # the long devices in rows of their own on top, from the left tie
+    row_devices = []
+    for units in fixed_rows:
+        devices = [dummy(fixed)]
+        for position, (drain, gate, source) in enumerate(reversed(units)):
+            devices.append(Device(fixed, source, gate, drain, abut=position > 0))
+        devices.append(dummy(fixed))
+        row_devices.append(devices)
+    fixed_blank = [dummy(fixed)] + [dummy(fixed, abut=k > 0) for k in range(FIXED_ROW)] + [dummy(fixed)]
+
+    # then the units, each segment's switches beside the row where it ends
     zone = max((place_row(drawing, switch_devices(bits))[1] for bits in beside.values()), default=RING + EDGE)
     first = zone + GAP
-    row_devices = []
     for number, units in enumerate(rows):
         devices = switch_devices(beside.get(number, []))
         devices.append(dummy(unit, at=first))
@@ -528,15 +541,6 @@ def load():
         devices.append(dummy(unit))
         row_devices.append(devices)
     blank = [dummy(unit, at=first)] + [dummy(unit, abut=k > 0) for k in range(LOAD_ROW)] + [dummy(unit)]
-
-    # the fixed devices in rows of their own below, from the left tie
-    for units in fixed_rows:
-        devices = [dummy(fixed)]
-        for position, (drain, gate, source) in enumerate(reversed(units)):
-            devices.append(Device(fixed, source, gate, drain, abut=position > 0))
-        devices.append(dummy(fixed))
-        row_devices.append(devices)
-    fixed_blank = [dummy(fixed)] + [dummy(fixed, abut=k > 0) for k in range(FIXED_ROW)] + [dummy(fixed)]
 
     # each net leaves its row towards the row that shares it, else up; VREF and VSS go down to the gate tracks
     def strip_nets(devices):
@@ -550,7 +554,7 @@ def load():
         return list(strips.values())
 
     nets = [strip_nets(devices) for devices in row_devices]
-    stack = [Tap(), Row(blank)]
+    stack = [Tap(), Row(fixed_blank)]
     for number, devices in enumerate(row_devices):
         above = set(nets[number - 1]) if number else set()
         below = set(nets[number + 1]) if number + 1 < len(nets) else set()
@@ -563,14 +567,17 @@ def load():
             else:
                 up.append(net)
         stack.append(Row(devices, up=up, down=down))
-    stack += [Row(fixed_blank), Tap()]
+    stack += [Row(blank), Tap()]
 
     shape = drawing.shape(unit)
     finger = (shape.fingers[0].left + shape.fingers[0].right) / 2 - shape.active.left
     pitch = shape.strips[-1][0] - shape.strips[0][0]
     ports = ["VREF", *(f"TRIM{bit}" for bit in sorted(madtrim_load.SEGMENTS)), "VSS"]
+    # the top of the segments joins the long devices above and segment 5's switch below on a
+    # column of its own, like the ports
+    joined = [net for net in ports if net != "VSS"] + [f"T{len(madtrim_load.SEGMENTS)}"]
     columns = {net: first + shape.active.right + GAP + finger + pitch * (2 * k + 1)
-               for k, net in enumerate(net for net in ports if net != "VSS")}
+               for k, net in enumerate(joined)}
     return build(drawing, stack, columns, ports)
 
 
