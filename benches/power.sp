@@ -13,11 +13,12 @@ epd pds 0 shape 0 {vdd}
 xdut vdd vref pds sup sup sup sup sup 0 madtrim_bench
 
 * Codes 0 and 63 held in power-down, each on its own supply, so that the currents above are
-* those of code 31 alone
-vsup0 sup0 0 {vdd}
+* those of code 31 alone. Their supplies ramp as well: at the full supply from zero they
+* stopped the transient at its first step.
+vsup0 sup0 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup0 sup0 vdd0 1k
 xdut0 vdd0 vref0 sup0 0 0 0 0 0 0 madtrim_bench
-vsup63 sup63 0 {vdd}
+vsup63 sup63 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup63 sup63 vdd63 1k
 xdut63 vdd63 vref63 sup63 sup63 sup63 sup63 sup63 sup63 sup63 madtrim_bench
 

@@ -27,13 +27,17 @@ xpc4b VREF VBPC S4 VDD sg13_lv_pmos w=1u l=2u
 xpc4c VREF VBPC S4 VDD sg13_lv_pmos w=1u l=2u
 xpc4d VREF VBPC S4 VDD sg13_lv_pmos w=1u l=2u
 
-* Cascode bias at I_C: a half-width mirror unit under a 4/2 um cascode replica, a quarter of
-* the cascodes' density, which sets the mirror units' V_SD about 25 mV below the diode's V_SG
-xpb1 B1 B1 VDDI VDD sg13_lv_pmos w=1u l=10u
-xpb2 VBPC VBPC B1 VDD sg13_lv_pmos w=4u l=2u ng=2
-* Bias sink on the pair gate, W/L = 1/10 like N1's 2/20, so it sinks I_C; its source BS goes
-* to VSS through the power-down switch, since it leaks nanoamps at ff, 70 C with VBPC at VDDI
-xnb VBPC G BS VSS sg13_lv_nmos w=1u l=10u ng=2
+* Cascode bias at I_C/2: a 1/20 um mirror-unit finger under a 2/2 um cascode replica, at twice
+* the units' and a quarter of the cascodes' density, so the mirror units' V_SD sits about 25 mV
+* below the diode's V_SG. One long device rather than two 1/10 um in series, whose middle node
+* floats in power-down and broke the DC solve there.
+xpb1 B1 B1 VDDI VDD sg13_lv_pmos w=1u l=20u
+xpb2 VBPC VBPC B1 VDD sg13_lv_pmos w=2u l=2u
+* Bias sink, half of N1 stacked the same way, so it sinks I_C/2 with little DIBL at V_DS near
+* 0.9 V. BS goes to VSS through the power-down switch, since the sink leaks at ff, 70 C with
+* VBPC at VDDI.
+xnba VBPC G NBM VSS sg13_lv_nmos w=1u l=10u ng=2
+xnbb NBM G BS VSS sg13_lv_nmos w=1u l=10u ng=2
 
 * 75 fF MIM on the cascode gate, against the charge the PD edge couples into VBPC
 xcb VBPC VSS cap_cmim w=7u l=7u
