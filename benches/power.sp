@@ -46,41 +46,61 @@ echo "idd_na = $&idd_na"
 echo "ipd_na = $&ipd_na"
 echo "vref_pd_tran_mv = $&vref_pd_tran_mv"
 
-* VREF in power-down at codes 0, 31 and 63 from one DC point with PD asserted; the pull-down
-* gives VREF a real path to VSS, so this is the state a long power-down reaches. The DC point
-* runs at the default tolerances; at slow_cold its gmin stepping needs more than the default
-* 100 iterations a step, or it falls back to a transient op that balances nothing. The shunt
-* on every node is 1e12 ohm here, not 1e14: the powered-down core's long stacks leave dozens
-* of nodes held by nothing but femtoamps, and at slow_cold no stepping found them. On VREF
-* the shunt sits beside the pull-down's tens of kilohms.
+* VREF in power-down at codes 0, 31 and 63, one DC point a copy with PD asserted; the
+* pull-down gives VREF a real path to VSS, so this is the state a long power-down reaches.
+* The DC points run at the default tolerances; at slow_cold gmin stepping needs more than the
+* default 100 iterations a step, or it falls back to a transient op that balances nothing.
+* Each copy is solved with the other two unpowered: the three solved together failed at tt
+* once the bias sink became a stack, although each solves alone.
+option abstol=1e-12 vntol=1e-6 chgtol=1e-14 itl1=2000 itl6=2000
+let vdd_dc = @vsup[dc]
+set vdd_dc = "$&vdd_dc"
+
+* Code 31
 alter @vshape[pwl] = [ 0 1 1 1 ]
-option abstol=1e-12 vntol=1e-6 chgtol=1e-14 itl1=2000 itl6=2000 rshunt=1e12
+alter @vsup0[dc] = 0
+alter @vsup63[dc] = 0
 op
-
-* Every copy powered and off: VDDI discharged and no more than leakage from its supply
-if v(vdd) < 1 | v(vdd0) < 1 | v(vdd63) < 1
-  echo "power: a copy is unpowered at the power-down DC point"
+if v(vdd) < 1 | v(xdut.vddi) > 0.05 | abs(i(vsup)) > 5e-9
+  echo "power: code 31 is unpowered, its VDDI is not discharged or it draws over 5 nA"
   quit 1
 end
-if v(xdut.vddi) > 0.05 | v(xdut0.vddi) > 0.05 | v(xdut63.vddi) > 0.05
-  echo "power: VDDI is not discharged at the power-down DC point"
-  quit 1
-end
-if abs(i(vsup)) > 5e-9 | abs(i(vsup0)) > 5e-9 | abs(i(vsup63)) > 5e-9
-  echo "power: more than 5 nA flows at the power-down DC point"
-  quit 1
-end
-
-let vref_pd_code0_mv = v(vref0)*1e3
 let vref_pd_code31_mv = v(vref)*1e3
-let vref_pd_code63_mv = v(vref63)*1e3
-echo "vref_pd_code0_mv = $&vref_pd_code0_mv"
 echo "vref_pd_code31_mv = $&vref_pd_code31_mv"
-echo "vref_pd_code63_mv = $&vref_pd_code63_mv"
+set vref_pd_code31 = "$&vref_pd_code31_mv"
 
-* The row's figure, the highest of the three: max(a, b) = (a + b + |a - b|)/2
-let vref_pd_mv = (vref_pd_code0_mv + vref_pd_code31_mv + abs(vref_pd_code0_mv - vref_pd_code31_mv))/2
-let vref_pd_mv = (vref_pd_mv + vref_pd_code63_mv + abs(vref_pd_mv - vref_pd_code63_mv))/2
+* Code 0
+alter @vshape[pwl] = [ 0 0 1 0 ]
+alter @vsup[dc] = 0
+alter @vsup0[dc] = $vdd_dc
+op
+if v(vdd0) < 1 | v(xdut0.vddi) > 0.05 | abs(i(vsup0)) > 5e-9
+  echo "power: code 0 is unpowered, its VDDI is not discharged or it draws over 5 nA"
+  quit 1
+end
+let vref_pd_code0_mv = v(vref0)*1e3
+echo "vref_pd_code0_mv = $&vref_pd_code0_mv"
+set vref_pd_code0 = "$&vref_pd_code0_mv"
+
+* Code 63
+alter @vsup0[dc] = 0
+alter @vsup63[dc] = $vdd_dc
+op
+if v(vdd63) < 1 | v(xdut63.vddi) > 0.05 | abs(i(vsup63)) > 5e-9
+  echo "power: code 63 is unpowered, its VDDI is not discharged or it draws over 5 nA"
+  quit 1
+end
+let vref_pd_code63_mv = v(vref63)*1e3
+echo "vref_pd_code63_mv = $&vref_pd_code63_mv"
+set vref_pd_code63 = "$&vref_pd_code63_mv"
+
+* The row's figure, the highest of the three: max(a, b) = (a + b + |a - b|)/2. Each DC point
+* has its own plot, so the three come over as variables.
+let code0 = $vref_pd_code0
+let code31 = $vref_pd_code31
+let code63 = $vref_pd_code63
+let vref_pd_mv = (code0 + code31 + abs(code0 - code31))/2
+let vref_pd_mv = (vref_pd_mv + code63 + abs(vref_pd_mv - code63))/2
 echo "vref_pd_mv = $&vref_pd_mv"
 .endc
 .end

@@ -202,8 +202,9 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
      - fast_hot: 74 nA, with the bias sink at 1.28 I_C through DIBL and the start-up sense at
        5 nA.
      - minor
-     - Open: bias sink as a stack matched to N1 at I_C/2, sense at I_C/4 or less (plan step
-       5).
+     - The bias sink is N1's stack at half its width (I_C/2), and the sense sinks through
+       three N1 fingers in series (about I_C/6). The schematic view draws 66.0 nA at fast_hot
+       (``doc/failures/cascode-bias-half-current.md``).
      - reported row ``current_budget`` (bench ``power``)
    * - C6
      - The model bench compared the model on the points it was fitted to.
@@ -235,7 +236,9 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
      - fast_hot: halving the bias sink's current lowers the cascode bias so that every
        mirror unit's V_SD falls by about 53 mV.
      - serious
-     - Open: the cascode-bias replica's W/L halves with the sink (plan step 5).
+     - Both replica devices are at half their W/L. p3 at fast_hot still loses the 11 mV that
+       the old sink's DIBL gave it, and keeps 14.4 mV nominal and 2.9 mV on the worst of 20
+       seeds (``doc/failures/cascode-bias-half-current.md``).
      - row ``vds_margin`` (worst seed) and, to come, its mean - 3 sigma row
    * - C11
      - S3/S4 = 1 as worked uses 0.28 um units; at 0.5 um units N3 and N4 exceed the gate

@@ -27,15 +27,14 @@ xpc4b VREF VBPC S4 VDD sg13_lv_pmos w=1u l=2u
 xpc4c VREF VBPC S4 VDD sg13_lv_pmos w=1u l=2u
 xpc4d VREF VBPC S4 VDD sg13_lv_pmos w=1u l=2u
 
-* Cascode bias at I_C/2: a 1/20 um mirror-unit finger under a 2/2 um cascode replica, at twice
-* the units' and a quarter of the cascodes' density, so the mirror units' V_SD sits about 25 mV
-* below the diode's V_SG. One long device rather than two 1/10 um in series, whose middle node
-* floats in power-down and broke the DC solve there.
+* Cascode bias at I_C/2, at twice the units' and a quarter of the cascodes' density, so the
+* mirror units' V_SD sits about 25 mV below the diode's V_SG
+* xpb1 is one 1/20 um device, because a series pair's middle node floats in power-down
 xpb1 B1 B1 VDDI VDD sg13_lv_pmos w=1u l=20u
 xpb2 VBPC VBPC B1 VDD sg13_lv_pmos w=2u l=2u
-* Bias sink, half of N1 stacked the same way, so it sinks I_C/2 with little DIBL at V_DS near
-* 0.9 V. BS goes to VSS through the power-down switch, since the sink leaks at ff, 70 C with
-* VBPC at VDDI.
+* Bias sink, N1's stack at half its width, so it sinks I_C/2 with little DIBL at V_DS 0.9 V.
+* BS goes to VSS through the power-down switch, since the sink leaks at ff, 70 C with VBPC
+* at VDDI.
 xnba VBPC G NBM VSS sg13_lv_nmos w=1u l=10u ng=2
 xnbb NBM G BS VSS sg13_lv_nmos w=1u l=10u ng=2
 

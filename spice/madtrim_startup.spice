@@ -1,9 +1,9 @@
 * Madtrim start-up: senses cascoded core current, kicks the mirror and pulls the cascode gate
 .subckt madtrim_startup VDD VDDI VSS PD VBP VBPC GS G D3
 
-* Sense: a mirror unit through a cascode unit into SNS, against three N1 fingers in series on G,
-* a sixth of N1, which is all it draws once SNS is high. Current that has not passed a cascode
-* never reaches SNS, so clamped cascodes read as dead.
+* Sense: a mirror unit through a cascode unit into SNS, against three N1 fingers in series on G
+* (I_C/6, all it draws once SNS is high); current that has not passed a cascode never reaches
+* SNS, so clamped cascodes read as dead
 xps SP VBP VDDI VDD sg13_lv_pmos w=2u l=10u ng=2
 xpcs SNS VBPC SP VDD sg13_lv_pmos w=1u l=2u
 xnsa SNS G NS1 VSS sg13_lv_nmos w=0.5u l=10u
@@ -15,9 +15,8 @@ xnlb NLM VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * 75 fF MIM on SNS and on KICK, which slows the start-up loop below the core's own response
 xcsns SNS VSS cap_cmim w=7u l=7u
 
-* KICK = NOR(SNS, PD), from VDD so that PD holds it low while VDDI is off. xka is short
-* because its gate current flows into SNS while KICK is high; at 2 um it outran the sense
-* stack's leakage in a dead core and held SNS at 0.36 V at ss, 0 C.
+* KICK = NOR(SNS, PD), from VDD so that PD holds it low while VDDI is off. xka is short,
+* since its gate current flows into SNS while KICK is high.
 xka KM SNS VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xkb KICK PD KM VDD sg13_lv_pmos w=0.15u l=2u
 xkc KICK SNS VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -34,8 +33,8 @@ xrsh RSM KICK VDDI VDD sg13_lv_pmos w=0.15u l=2u
 
 * Kick: VBP into N3's drain D3, which turns the mirror on and lifts the self-cascode through
 * the N3 follower. 0.15/20 um each: at 0.15/10 um a mirror unit peaked at 35 I_C on release
-* from a long power-down at fast_hot, against the 600 fF that D3 now carries, and VREF rose
-* 63 mV over its final value. Off they sit at V_GS near -D3.
+* from a long power-down at fast_hot, against the 600 fF that D3 carries, and VREF rose 63 mV
+* over its final value. Off they sit at V_GS near -D3.
 xkva VBP KICK KVM VSS sg13_lv_nmos w=0.15u l=20u
 xkvb KVM KICK D3 VSS sg13_lv_nmos w=0.15u l=20u
 

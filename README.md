@@ -57,9 +57,9 @@ The zero-slope codes over corners and seeds of this run are recorded in `runs/tr
 
 What is not met, also listed in `signoff/pending`:
 - The highest return of the self-biased loop above 30 nA is 0.58 to 0.65 against 0.5. The loop has one solution at every corner, and its return falls smoothly from 1 at the working point and passes 0.5 near 48 nA. Of three attempts recorded in `runs/attempts/`, a self-cascode at S3/S4 = 1 meets the row on the schematic, but it redraws the pair and the load and has not been carried into the drawn core yet.
-- The supply current at fast_hot is 74.6 nA, over the 60 nA budget row, which is reported only.
+- The supply current at fast_hot is 74.6 nA in this run, over the 60 nA budget row, which is reported only. With the bias sink and the start-up sense cut since, the schematic view draws 66.0 nA there.
 - The zero-slope code's mean + 3 sigma over 20 seeds at fast_hot is 59.6, past the plan's code 59; the spread comes from the loop's return at its working point (C1).
-- Not built yet, each a row of `signoff/pending`: the loop's return at the working point brought to 0.65 or below with its seeded rows (margins at mean - 3 sigma, I_C's and VREF's spread), the bias sink as a stack, the settling runs over seeds and the branches' gate currents; the drawings of madtrim_mirror, madtrim_shift, madtrim_startup and madtrim_pd, and of the whole macro with its LVS against `spice/`.
+- Not built yet, each a row of `signoff/pending`: the loop's return at the working point brought to 0.65 or below with its seeded rows (margins at mean - 3 sigma, I_C's and VREF's spread), the settling runs over seeds and the branches' gate currents; the drawings of madtrim_mirror, madtrim_shift, madtrim_startup and madtrim_pd, and of the whole macro with its LVS against `spice/`.
 
 ## How it works
 
@@ -82,7 +82,7 @@ Each block is one hand-written SPICE file in `spice/`, with the reason for each 
 
 ### Current budget
 
-At tt, 27 C the supply current is 54.7 nA at I_C of about 5 nA. The three core branches (N1, N2, N3) take I_C each, and the cascode-bias sink takes I_C as well (5.9 nA, because it is gated from the pair gate like N1). The start-up sense takes about 3.4 nA, the N1 follower's sink 5.3 nA, the N3 follower's sink about I_C, and the load 4 I_C. At fast_hot the same branches draw 74.6 nA, over the 60 nA budget row, which is reported only. In power-down the supply draws 0.011 nA at slow_cold, 0.072 nA at tt and 0.87 nA at fast_hot, against the 1 nA row at fast_hot; there about 0.4 nA leaves VBP, which is held at VDD so that the mirror wakes with no current, through the off N2 cascode and pair and the mirror gates' overlap (`doc/failures/power-down-hold-current.md`).
+On the schematic view at tt, 27 C the supply current is 48.9 nA at I_C of about 5 nA. The three core branches (N1, N2, N3) take I_C each and the load 4 I_C. The cascode-bias sink is N1's stack at half its width and takes I_C/2 (2.6 nA), and the start-up sense takes what its stack of three N1 fingers sinks once the sense node is high, about I_C/6 (0.9 nA). The N1 follower's sink takes 5.3 nA and the N3 follower's sink about I_C. At fast_hot the same branches draw 66.0 nA, over the 60 nA budget row, which is reported only. There I_C is 6.75 nA, the sink carries 0.56 I_C and the sense 0.20 I_C, and the two follower sinks take 13.6 nA together (`doc/failures/cascode-bias-half-current.md`). In power-down the supply draws 0.007 nA at slow_cold, 0.057 nA at tt and 0.81 nA at fast_hot, against the 1 nA row at fast_hot; there about 0.4 nA leaves VBP, which is held at VDD so that the mirror wakes with no current, through the off N2 cascode and pair and the mirror gates' overlap (`doc/failures/power-down-hold-current.md`).
 
 ## Pins
 
