@@ -9,9 +9,9 @@ xdut0 vdd vref0 0 0 0 0 0 0 0 madtrim_bench
 xdut31 vdd vref31 0 vdd vdd vdd vdd vdd 0 madtrim_bench
 xdut63 vdd vref63 0 vdd vdd vdd vdd vdd vdd madtrim_bench
 
-.nodeset v(xdut0.g)=0.13 v(xdut0.gs)=0.34 v(xdut0.d1)=0.41 v(xdut0.d3)=0.58
-.nodeset v(xdut31.g)=0.13 v(xdut31.gs)=0.34 v(xdut31.d1)=0.41 v(xdut31.d3)=0.58
-.nodeset v(xdut63.g)=0.13 v(xdut63.gs)=0.34 v(xdut63.d1)=0.41 v(xdut63.d3)=0.58
+.nodeset v(xdut0.g)=0.13 v(xdut0.gs)=0.33 v(xdut0.d1)=0.42 v(xdut0.d3)=0.44
+.nodeset v(xdut31.g)=0.13 v(xdut31.gs)=0.33 v(xdut31.d1)=0.42 v(xdut31.d3)=0.44
+.nodeset v(xdut63.g)=0.13 v(xdut63.gs)=0.33 v(xdut63.d1)=0.42 v(xdut63.d3)=0.44
 
 * The sweep starts at the top, where the first operating point is easiest to find
 .control

@@ -32,8 +32,16 @@ def template(name):
     return (TEMPLATES / f"{name}.sp").read_text()
 
 
-NODESET = ".nodeset v(xdut.g)=0.13 v(xdut.gs)=0.34 v(xdut.d1)=0.41 v(xdut.d3)=0.58 " \
+NODESET = ".nodeset v(xdut.g)={g} v(xdut.gs)={gs} v(xdut.d1)={d1} v(xdut.d3)={d3} " \
           "v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}"
+
+# The working point of each process at code 31: G, GS, D1, D3, and VBP and VBPC below VDD. The
+# typical one at slow_cold led one seed's DC solve to a false state at 2.6 nA.
+WORKING_POINTS = {
+    "tt": (0.13, 0.33, 0.42, 0.44, 0.29, 0.59),
+    "ss": (0.19, 0.39, 0.55, 0.56, 0.355, 0.73),
+    "ff": (0.05, 0.28, 0.22, 0.30, 0.20, 0.41),
+}
 
 # Nets printed at a solved operating point, from which a sweep starts
 NETS = ["g", "gs", "d1", "d2", "d3", "x", "vbp", "vbpc", "vddi"]
@@ -87,9 +95,12 @@ def decoder(vdd):
     return "\n".join(lines)
 
 
-def start_nodeset(vdd):
-    """The fixed start near the working point, for a supply of vdd."""
-    return NODESET.format(vbp=vdd - 0.31, vbpc=vdd - 0.65)
+def start_nodeset(vdd, process=None):
+    """The fixed start near the working point of the run's process (tt for a crossing such as
+    sf), for a supply of vdd."""
+    process = process or os.environ.get("SIGNOFF_PROCESS", "tt")
+    g, gs, d1, d3, vbp, vbpc = WORKING_POINTS.get(process, WORKING_POINTS["tt"])
+    return NODESET.format(g=g, gs=gs, d1=d1, d3=d3, vbp=f"{vdd - vbp:.3f}", vbpc=f"{vdd - vbpc:.3f}")
 
 
 def grid_deck(circuit, temps, vectors, start_step=FIRST_STEP):

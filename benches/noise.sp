@@ -5,7 +5,7 @@ vsup sup 0 {vdd} ac 0
 rsup sup vdd 10
 xdut vdd vref 0 vdd vdd vdd vdd vdd 0 madtrim_bench
 
-.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.34 v(xdut.d1)=0.41 v(xdut.d3)=0.58
+.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.33 v(xdut.d1)=0.42 v(xdut.d3)=0.44
 
 .control
 op

@@ -14,7 +14,7 @@ vlogic logic 0 {vdd}
 xdut vdd vref 0 logic logic logic logic logic 0 madtrim_bench
 
 * Near the working point, away from the dead one
-.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.34 v(xdut.d1)=0.41 v(xdut.d3)=0.58
+.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.33 v(xdut.d1)=0.42 v(xdut.d3)=0.44
 
 * Thermal voltage at the run's temperature, on a node of its own
 but ut 0 v = 8.617333e-5*(temper + 273.15)

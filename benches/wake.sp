@@ -28,7 +28,7 @@ xpulse vddp vrefp pdps supp supp supp supp supp 0 madtrim_bench
 .ic v(xlong.d1)=0 v(xlong.d2)=0 v(xlong.d3)=0 v(xlong.x)=0 v(vrefl)=0
 .ic v(xlong.xcore.xstart.sns)=0 v(xlong.xcore.xstart.kick)=0
 
-.nodeset v(xpulse.g)=0.13 v(xpulse.gs)=0.34 v(xpulse.d1)=0.41 v(xpulse.d3)=0.58
+.nodeset v(xpulse.g)=0.13 v(xpulse.gs)=0.33 v(xpulse.d1)=0.42 v(xpulse.d3)=0.44
 
 .control
 save v(vrefl) v(vrefp) @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids]

@@ -17,9 +17,9 @@ BOLTZMANN_Q = 8.617333262e-5    # V/K
 T_NOMINAL = 27.0                # C, the model's T_R
 KELVIN = 273.15
 # The load's fixed part in short units. A long device has 7.1 times a unit's L/W, but its lower
-# threshold makes it act as about 2.5 units: with that weight the load fit gives n = 1.5 at tt,
-# as for the short units alone, where 7.1 drives n to 5 and the fit apart.
-LONG_DEVICE_UNITS = 2.5
+# threshold makes it act as about 4.2 units: with that weight the load fit gives n = 1.2 to 1.8
+# over the corners, where 7.1 drives n to 5 and the fit apart.
+LONG_DEVICE_UNITS = 4.2
 FIXED_UNITS = round(madtrim_load.FIXED_SHORT_UNITS + madtrim_load.FIXED_UNITS * LONG_DEVICE_UNITS)
 
 # Segments, LSB first, and their design weights in units

@@ -15,7 +15,7 @@ module madtrim(VDD, VSS, VREF, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5);
     parameter real isu = 120e-9 from (0:inf);       // A, specific current of one unit at T_R
     parameter real isu_exp = 0.5;                   // exponent of T/T_R in isu
     parameter real isu_curv = 0.0;                  // coefficient of ln(T/T_R)^2 in isu
-    parameter integer fixed_units = 48 from [1:inf);
+    parameter integer fixed_units = 71 from [1:inf);
     parameter real seg0 = 1.0 from (0:inf);         // units that each segment acts as
     parameter real seg1 = 2.0 from (0:inf);
     parameter real seg2 = 4.0 from (0:inf);

@@ -13,9 +13,10 @@ xnc2 VBP D3 D2 VSS sg13_lv_nmos w=4u l=4u ng=2
 xp2 S2 VBP VDDI VDD sg13_lv_pmos w=2u l=10u ng=2
 xpc2 D1 VBPC S2 VDD sg13_lv_pmos w=1u l=2u
 
-* N3 branch, cascode 0.3/2 um: its higher V_SG gives D3 about 35 mV more room at ss, 0 C
+* N3 branch, cascode 0.6/2 um: narrower than the others, so its higher V_SG gives D3 room at
+* ss, 0 C, but no narrower, since it takes the same from p3's V_SD at ff, 70 C
 xp3 S3 VBP VDDI VDD sg13_lv_pmos w=2u l=10u ng=2
-xpc3 D3 VBPC S3 VDD sg13_lv_pmos w=0.3u l=2u
+xpc3 D3 VBPC S3 VDD sg13_lv_pmos w=0.6u l=2u
 
 * Load branch, gain 4, cascodes 1/2 um
 xp4a S4 VBP VDDI VDD sg13_lv_pmos w=2u l=10u ng=2

@@ -12,7 +12,7 @@ xf1f F1M5 D1 F1M6 VSS sg13_lv_nmos w=0.3u l=10u
 xf1g F1M6 D1 F1M7 VSS sg13_lv_nmos w=0.3u l=10u
 xf1h F1M7 D1 G VSS sg13_lv_nmos w=0.3u l=10u
 
-* N1 follower sink, ten 0.15/10 um in series: 6 nA at tt, 3.6 nA at ff, 70 C
+* N1 follower sink, ten 0.15/10 um in series: 4.8 nA (ss, 0 C), 6.0 nA (tt), 3.6 nA (ff, 70 C)
 xk1a G GS K1M1 VSS sg13_lv_nmos w=0.15u l=10u
 xk1b K1M1 GS K1M2 VSS sg13_lv_nmos w=0.15u l=10u
 xk1c K1M2 GS K1M3 VSS sg13_lv_nmos w=0.15u l=10u
@@ -27,11 +27,12 @@ xk1j K1M9 GS VSS VSS sg13_lv_nmos w=0.15u l=10u
 * N1 loop compensation, 216 fF
 xcc D1 VSS cap_cmim w=12u l=12u
 
-* N3 follower, wide and short: D3 sits 0.17 V (ff, 70 C) to 0.3 V (ss, 0 C) above GS, which
+* N3 follower, wide and short: D3 sits 25 mV (ff, 70 C) to 170 mV (ss, 0 C) above GS, which
 * leaves N3's cascode its V_SD at ss, 0 C
 xf3 VDDI D3 GS VSS sg13_lv_nmos w=4u l=4u
 
-* N3 follower sink, a diode of nine 0.15/10 um in series: 5.3 nA at ss, 0 C, 10 nA at ff, 70 C
+* N3 follower sink, a diode of nine 0.15/10 um in series: 5.3 nA (ss, 0 C), 7.5 nA (tt), 10 nA
+* (ff, 70 C)
 xk3a GS GS K3M1 VSS sg13_lv_nmos w=0.15u l=10u
 xk3b K3M1 GS K3M2 VSS sg13_lv_nmos w=0.15u l=10u
 xk3c K3M2 GS K3M3 VSS sg13_lv_nmos w=0.15u l=10u
