@@ -4,7 +4,7 @@ CONFIG := signoff/madtrim.toml
 KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: run test signoff layout pictures plots load deps trim-range crossings pd-vref model-records \
-	curvature-knob settling-seeds clean
+	curvature-knob settling-seeds gate-current clean
 
 # Whole circuit at tt from a supply ramp, printing VREF
 run: deps layout
@@ -86,6 +86,11 @@ settling-seeds: deps layout
 	signoff sim $(CONFIG) wake --corner slow_cold --samples 10 --out $(SETTLING)_wake
 	$(PYTHON) runs/settling_seeds.py $(SETTLING)_startup/spec/startup $(SETTLING)_wake/spec/wake \
 	  "\`make settling-seeds\` ($$(date +%F))" > runs/settling-seeds.md
+
+# Gate current of each core branch against its current at fast_hot, on the schematic, outside CI
+# (figures in the README's budget)
+gate-current: deps
+	signoff sim runs/gate_current.toml gates --corner fast_hot --samples 0
 
 clean:
 	rm -rf build
