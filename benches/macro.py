@@ -4,7 +4,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from benches.measure import MeasureError, check_operating_point
+from benches.measure import MeasureError, check_operating_point, check_transient
 from benches.sweep import gray_index, nodeset, op_values, parse_grid_tables, parse_noise
 from madtrim.trim import N_CODES
 
@@ -126,6 +126,10 @@ def try_deck(run_dir, name, deck, bench):
     (run_dir / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SystemExit(f"{bench}: ngspice exited with {result.returncode}, see {name}.log")
+    try:
+        check_transient(log)
+    except MeasureError as error:
+        raise SystemExit(f"{bench}: {name}.log: {error}") from None
     try:
         check_operating_point(log)
     except MeasureError as error:

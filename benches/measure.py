@@ -16,11 +16,19 @@ class MeasureError(ValueError):
 # ngspice prints this when gmin and source stepping fail and it hands back the end of a
 # short transient as the operating point, which balances nothing
 TRANSIENT_OP = "Transient op started"
+TRAN_ABORTED = "tran simulation(s) aborted"
 
 
 def echo_fields(line):
     """Words of a log line that a deck's echo printed, without the quotes ngspice may keep."""
     return line.strip().strip('"').split()
+
+
+def check_transient(text):
+    """Refuses the log of a run in which a transient gave up on its time step, which ngspice
+    reports and then carries on from, with the rest of the waveform missing."""
+    if TRAN_ABORTED in text:
+        raise MeasureError("a transient stopped short: time step too small")
 
 
 def check_operating_point(text):

@@ -1,7 +1,7 @@
 """Short tests of the bench figures (benches/measure.py)."""
 import pytest
 
-from benches.measure import (MeasureError, check_operating_point, closed_loop, crossings, headroom,
+from benches.measure import (MeasureError, check_operating_point, check_transient, closed_loop, crossings, headroom,
                              highest_from, interpolate, line_sensitivity, log_interpolate, loop_returns,
                              kick_peaks, mirror_peaks, overshoot, peak_after, read_wrdata, release_peaks, run_log, settle_time,
                              settling, vds_margins, worst)
@@ -400,3 +400,11 @@ def test_mirror_peaks_refuse_a_dead_end_and_garbled_lines():
         mirror_peaks('"case a a.txt 0"\n"mirror a m.txt"', fake_reader(wave))
     with pytest.raises(MeasureError, match="no case"):
         mirror_peaks('"case a a.txt 0"\n"mirror b m.txt 0"', fake_reader(wave))
+
+
+def test_a_transient_that_gave_up_is_refused():
+    aborted = ("doAnalyses: TRAN:  Timestep too small; time = 1.42133e-05, timestep = 1.25e-17: "
+               "trouble with node \"vdd\"\ntran simulation(s) aborted\nNo. of Data Rows : 42\n")
+    with pytest.raises(MeasureError):
+        check_transient(aborted)
+    check_transient("No. of Data Rows : 583\nsource pd_hot_idd 1.79E-10\n")

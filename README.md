@@ -11,9 +11,9 @@ Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coef
  madtrim_startup      │          D1 ──┤ madtrim_shift  ├── D3                │
   sense through a     │               │ (followers     │   (N3 follower      │
   cascode copy;       │               │  D1 → G)       │    D3 → GS)         │
-  kick VBP into D3,   N2 x8 ── X ── N4 (triode)    N1 x1        N3 ── GS       madtrim_load ── VREF ── 2 pF
-  pull VBPC into GS   madtrim_pair (drawn): pair gate G, weak inversion;       104 unit NMOS (drawn),
-       │              self-cascode N3 and N4 sets I_C                          6 segments, TRIM5..0
+  kick VBP into D3,   N2 x12 ── X ── N4 (triode)   N1 x1       N3 ── GS       madtrim_load ── VREF ── 2 pF
+  pull VBPC into GS   madtrim_pair (drawn): pair gate G, weak inversion;       13 long devices, 6 segments
+       │              self-cascode N3 and N4 (S3/S4 = 1) sets I_C              (TRIM5..0), 16 units (drawn)
  PD ───┴── madtrim_pd: inverter, VDDI discharge, VBPC clamp, VBP hold, VREF pull-down
  VSS ─────────────────────────────────────────────────────────────────────────────────────────────
 ```
@@ -63,18 +63,20 @@ What is not met, also listed in `signoff/pending`:
 
 ## How it works
 
-A self-biased current source makes a current I_C that follows the NMOS specific current. The pair N1 and N2 (1 to 8, both in weak inversion) puts U_T ln 8 across N4, the triode half of the self-cascode N3 and N4, and the self-cascode turns that voltage into I_C of about 5 nA at tt. The PMOS mirror feeds I_C to the three core branches and 4 I_C to the load, a diode-connected stack of unit NMOS. Because the load's current follows the specific current, its inversion level, and so the slope of VREF over temperature, is set by size ratios alone. The trim code shorts binary segments of the stack, which changes the load's W/L and moves the slope through zero, as in "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature Coefficient" (Luong, 2014, sections 4.3 to 4.6).
+A self-biased current source makes a current I_C that follows the NMOS specific current. The pair N1 and N2 (1 to 12, both in weak inversion) puts U_T ln 12 across N4, the triode half of the self-cascode N3 and N4, and the self-cascode turns that voltage into I_C of about 4.6 nA at tt. The PMOS mirror feeds I_C to the three core branches and 4 I_C to the load, a diode-connected stack of NMOS. Because the load's current follows the specific current, its inversion level, and so the slope of VREF over temperature, is set by size ratios alone. The trim code shorts binary segments of the stack, which changes the load's W/L and moves the slope through zero, as in "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature Coefficient" (Luong, 2014, sections 4.3 to 4.6).
 
-Two devices of the core must stay saturated although their gate sits at their own drain in a plain diode connection: N1 and N3. Each has its drain lifted above its gate by a follower in madtrim_shift. N1's follower is a long, narrow stack whose V_GS moves only about 25 mV from 0 to 70 C, so N1's drain follows the pair gate and little else. N3's follower lifts N3's drain D3 to 6 U_T or more at ff, 70 C, and D3 also gates the N2 cascode, so N2's drain moves with N3's. Each follower forms a small feedback loop with its device, compensated by a MIM capacitor on the drain node. Without these shifts the core current bent up above 40 C at ff and left 104 ppm/C after trim.
+The loop that sets I_C is positive feedback, and how much of a disturbance it returns at its working point decides how far mismatch, supply and noise move the current. With N4 in weak inversion the return would be exactly 1. N3 and N4 are the same size (S3/S4 = 1) and the pair's ratio is 12, so the self-cascode must sit in moderate inversion to make U_T ln 12, where V_X rises with current and the return falls to 0.54 to 0.57. Every disturbance of I_C is then multiplied by about 2.3 rather than 5, which cut I_C's spread over seeds to about 6 %, the noise to half and the zero-slope code's spread to about a code. The cost is that I_C now follows the specific current almost exactly, so the load sits near its own zero-temperature-coefficient point; its upper part is long devices, whose lower threshold keeps VREF near 0.42 V at tt (`doc/failures/low-return-vref.md`).
+
+Two devices of the core must stay saturated although their gate sits at their own drain in a plain diode connection: N1 and N3. Each has its drain lifted above its gate by a follower in madtrim_shift. N1's follower is a stack of 0.3 um wide devices whose V_GS moves little between the corners, so N1's drain follows the pair gate and little else. N3's follower is wide and short, so that D3, which also gates the N2 cascode, leaves N3's cascode its headroom at ss, 0 C. Each follower forms a small feedback loop with its device, compensated by a MIM capacitor on the drain node. Without these shifts the first core's current bent up above 40 C at ff and left 104 ppm/C after trim.
 
 Each block is one hand-written SPICE file in `spice/`, with the reason for each size beside the device. The load netlist is generated by `spice/madtrim_load.py` (`make load`), which also writes the switches bench's reference copies.
 
 | Cell | Contents | Drawn |
 |---|---|---|
-| madtrim_pair | N1 and N2 (units of two 4-finger 0.5/10 um devices in series), N3 and N4 (series units of 0.5/5 um), dummies | yes |
-| madtrim_shift | N1 follower (four 0.15/10 um in series) and its sink, N3 follower (two 0.5/10 um) and its diode sink, 8.5 x 8.5 um MIM on D1 and 10 x 10 um MIM on D3 | no |
-| madtrim_mirror | PMOS mirror and output cascodes, their bias, the N2 cascode, 75 fF on the cascode gate | no |
-| madtrim_load | 41 fixed units of 0.5/1.4 um and segments of 32, 16, 8, 4, 2 and 1 units, each with its switch | yes |
+| madtrim_pair | N1 and twelve N2 units (two 4-finger 0.5/10 um devices in series each), N3 and N4 (eight 0.3/10 um units in series each), dummies | yes |
+| madtrim_shift | N1 follower (eight 0.3/10 um in series) and its sink, N3 follower (4/4 um) and its diode sink, 12 x 12 um MIM on D1 and 20 x 20 um MIM on D3 | no |
+| madtrim_mirror | PMOS mirror and output cascodes, their bias at I_C/2, the N2 cascode, 75 fF on the cascode gate | no |
+| madtrim_load | from VREF down: 13 long fixed devices of 0.4/8 um, segments of 32, 16, 8, 4, 2 and 1 units of 0.5/1.4 um, each with its switch, and 16 fixed units to VSS | yes |
 | madtrim_startup | start-up that senses core current through a cascode copy and, until it sees it, kicks the mirror gate into D3 and pulls the cascode gate into GS; its sense node is reset in power-down | no |
 | madtrim_pd | PD inverter, supply header, VDDI discharge, cascode-gate clamp to VDDI, mirror-gate hold at VDD, the switch of the cascode-bias sink and the VREF pull-down, whose middle node is held at VDDI while running | no |
 | madtrim_core | the blocks and the nets between them, with D1, D2 and D3 as two ports each so that the loop benches can open them | no |
