@@ -211,13 +211,21 @@ SETTLE_BAND = 1e-3
 
 
 def _settle_cases(text, min_current, max_current):
-    final, cases = None, []
+    """The DC value and the cases of a transient deck's log, each case with the DC value it
+    settles to: its own 'casedc NAME VREF ICORE' line where the case runs on a copy of the
+    macro of its own (with mismatch every copy differs), else the deck's 'dc VREF ICORE'."""
+    final, cases, own = None, [], {}
     for line in text.splitlines():
         fields = echo_fields(line)
         if fields[:1] == ["dc"]:
             if len(fields) != 3:
                 raise MeasureError(f"unreadable dc line: {line!r}")
             final, current = _number(fields[1], line), _number(fields[2], line)
+            check_core_current(current, min_current, max_current)
+        elif fields[:1] == ["casedc"]:
+            if len(fields) != 4 or fields[1] in own:
+                raise MeasureError(f"unreadable or second casedc line: {line!r}")
+            own[fields[1]], current = _number(fields[2], line), _number(fields[3], line)
             check_core_current(current, min_current, max_current)
         elif fields[:1] == ["case"]:
             if len(fields) != 4:
@@ -227,7 +235,10 @@ def _settle_cases(text, min_current, max_current):
         raise MeasureError("no dc line")
     if not cases:
         raise MeasureError("no case lines")
-    return final, cases
+    unknown = sorted(set(own) - {name for name, _, _ in cases})
+    if unknown:
+        raise MeasureError(f"casedc for no case: {', '.join(unknown)}")
+    return final, [(name, path, start, own.get(name, final)) for name, path, start in cases]
 
 
 def settling(text, read, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURRENT):
@@ -235,24 +246,26 @@ def settling(text, read, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURR
 
     The deck prints 'dc VREF ICORE' for the DC point at the same corner and code, and one
     'case NAME FILE START' line per transient, FILE holding time and VREF as wrdata writes
-    them. `read` opens a FILE. A case that never settles into the band is None.
+    them; a case on a copy of its own has its own 'casedc NAME VREF ICORE'. `read` opens a
+    FILE. A case that never settles into the band is None.
     """
     final, cases = _settle_cases(text, min_current, max_current)
     results = {}
-    for name, path, start in cases:
+    for name, path, start, case_final in cases:
         time, (vref,) = read(path)
-        results[name] = settle_time(time, vref, final, SETTLE_BAND, start)
+        results[name] = settle_time(time, vref, case_final, SETTLE_BAND, start)
     return final, results
 
 
 def release_peaks(text, read, min_current=MIN_CORE_CURRENT, max_current=MAX_CORE_CURRENT):
-    """Highest VREF from each case's start on, read from the same lines as settling."""
-    final, cases = _settle_cases(text, min_current, max_current)
-    peaks = {}
-    for name, path, start in cases:
+    """Highest VREF from each case's start on, and the DC value it settles to, by case."""
+    _, cases = _settle_cases(text, min_current, max_current)
+    peaks, finals = {}, {}
+    for name, path, start, case_final in cases:
         time, (vref,) = read(path)
         peaks[name] = peak_after(time, vref, start)[0]
-    return final, peaks
+        finals[name] = case_final
+    return finals, peaks
 
 
 # The start-up's KICK is a NOR gate on VDD: above this it has fired, at any supply of 1.08 V up
@@ -316,12 +329,18 @@ def peak_after(time, value, start):
     return value[top], time[top]
 
 
-def overshoot(final, peaks):
-    """Highest peak above the DC value over the cases; negative when every case stays below it."""
-    peaks = list(peaks)
-    if not peaks or any(peak is None or not math.isfinite(peak) for peak in peaks):
+def overshoot(finals, peaks):
+    """Highest peak above its own DC value over the cases; negative when every case stays
+    below it. `finals` is one DC value for every case, or a dict of them by case as `peaks`."""
+    if not isinstance(peaks, dict):
+        peaks = dict(enumerate(peaks))
+    if not isinstance(finals, dict):
+        finals = {name: finals for name in peaks}
+    if not peaks or any(peak is None or not math.isfinite(peak) for peak in peaks.values()):
         raise MeasureError("a peak is missing")
-    return max(peaks) - final
+    if set(finals) != set(peaks):
+        raise MeasureError("a case has no DC value")
+    return max(peaks[name] - finals[name] for name in peaks)
 
 
 # Loop map. Above this forced current the self-biased loop has left weak inversion, and a

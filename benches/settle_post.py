@@ -22,8 +22,8 @@ def main():
     try:
         text = run_log(run_dir)
         final, results = settling(text, read)
-        _, peaks = release_peaks(text, read)
-        worst_peak = overshoot(final, peaks.values())
+        finals, peaks = release_peaks(text, read)
+        worst_peak = overshoot(finals, peaks)
         kicks = kick_peaks(text, read)
         mirrors = mirror_peaks(text, read)
     except MeasureError as error:

@@ -29,17 +29,27 @@ xpulse vddp vrefp pdps supp supp supp supp supp 0 madtrim_bench
 .ic v(xlong.xcore.xstart.sns)=0 v(xlong.xcore.xstart.kick)=0
 
 .nodeset v(xpulse.g)=0.13 v(xpulse.gs)=0.33 v(xpulse.d1)=0.42 v(xpulse.d3)=0.44
+.nodeset v(xlong.g)=0.13 v(xlong.gs)=0.33 v(xlong.d1)=0.42 v(xlong.d3)=0.44
 
 .control
-save v(vrefl) v(vrefp) @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(vrefl) v(vrefp) @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xlong.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 
-* DC point of the running reference, the value every case must settle to. The nodeset starts
+* DC point of the running reference, the value the pulse cases must settle to. The nodeset starts
 * it near the working point; a solve that falls back to a transient operating point fails
 * in the post.
 op
 let vref_dc = v(vrefp)
 let icore_dc = @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 echo "dc $&vref_dc $&icore_dc"
+
+* The long case runs on a copy of its own, which with mismatch rests at its own VREF: its DC
+* point with PD released
+alter @vpdl[pwl] = [ 0 0 1 0 ]
+op
+let vref_long = v(vrefl)
+let icore_long = @n.xlong.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+echo "casedc long $&vref_long $&icore_long"
+alter @vpdl[pwl] = [ 0 {vdd} 10u {vdd} 11u 0 ]
 
 * A fresh start after the DC point, so that the transient carries nothing from its solve. The
 * saves come after it, or the transient keeps the DC point's device current. One N1 mirror

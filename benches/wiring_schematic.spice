@@ -7,5 +7,5 @@ xwx X 0 cparasitic c=105f
 xwd1 D1 0 cparasitic c=12f
 xwd2 D2 0 cparasitic c=73f
 xwd3 D3 0 cparasitic c=14f
-xwvref VREF 0 cparasitic c=75f
+xwvref VREF 0 cparasitic c=72f
 .ends madtrim_cell_wiring

@@ -167,10 +167,13 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
        I_C spreads with sigma 15 to 19 %, N1's V_DS margin at mean - 3 sigma is below 0, and
        the zero-slope code spreads by sigma 5 to 7 codes.
      - serious
-     - Open: a return at the working point of 0.65 or below, for example S3/S4 = 1, with the
-       pair and load redrawn (plan step 5). Listed in ``signoff/pending``.
-     - to come: own rows on the return (at most 0.65), the margins at mean - 3 sigma over 20
-       seeds and I_C's spread; ``runs/trim-range.md``
+     - The pair is 1 to 12 and N3 and N4 are the same size (S3/S4 = 1), so the self-cascode
+       sits in moderate inversion and the return at the working point is 0.54 to 0.57. I_C
+       spreads with sigma of about 6 %, and the margins hold at mean - 3 sigma at slow_cold
+       and fast_hot. N3 and N4 use 0.3 um units, narrower than the plan's 0.5 um (see C11).
+     - row ``selfbias_return_ratio`` (at most 0.65, bench ``loop``); rows ``vds_margin`` and
+       ``vds_margin_3sigma`` (bench ``margin``, 20 seeds); reported rows ``ic_spread`` and
+       ``vref_sigma_code31``; ``runs/trim-range.md``
    * - C2
      - PD release, every corner: VDDI reaches VDD while VBP is near 0 V, each mirror unit
        carries about 50 I_C, the sense node jumps high and the kick never fires; VREF peaks
@@ -195,16 +198,18 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
        the schematic view lacked the drawn cells' wiring loads; slow_cold has never run with
        mismatch.
      - minor
-     - The schematic view carries estimated loads for the drawn cells' wiring (in
-       ``benches/harness.spice``). The seeded runs wait for the new core (plan step 5).
-     - to come: startup and wake over 10 seeds at slow_cold, ``runs/settling-seeds.md``
+     - The schematic view carries the drawn cells' wiring from their extraction
+       (``benches/wiring_schematic.spice``). The startup and wake benches over 10 seeds at
+       slow_cold are recorded.
+     - ``runs/settling-seeds.md`` (``make settling-seeds``); rows ``settle_ramp`` and
+       ``settle_wake``
    * - C5
      - fast_hot: 74 nA, with the bias sink at 1.28 I_C through DIBL and the start-up sense at
        5 nA.
      - minor
      - The bias sink is N1's stack at half its width (I_C/2), and the sense sinks through
-       three N1 fingers in series (about I_C/6). The schematic view draws 66.0 nA at fast_hot
-       (``doc/failures/cascode-bias-half-current.md``).
+       three N1 fingers in series (about I_C/6). The supply draws 49.0 nA at tt and 54.8 nA at
+       fast_hot (``doc/failures/cascode-bias-half-current.md``).
      - reported row ``current_budget`` (bench ``power``)
    * - C6
      - The model bench compared the model on the points it was fitted to.
@@ -236,17 +241,20 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
      - fast_hot: halving the bias sink's current lowers the cascode bias so that every
        mirror unit's V_SD falls by about 53 mV.
      - serious
-     - Both replica devices are at half their W/L. p3 at fast_hot still loses the 11 mV that
-       the old sink's DIBL gave it, and keeps 14.4 mV nominal and 2.9 mV on the worst of 20
-       seeds (``doc/failures/cascode-bias-half-current.md``).
-     - row ``vds_margin`` (worst seed) and, to come, its mean - 3 sigma row
+     - Both replica devices are at half their W/L, and N3's cascode is 0.6/2 um, which
+       shares the headroom between p3 at fast_hot and pc3 at slow_cold.
+     - rows ``vds_margin`` (worst seed) and ``vds_margin_3sigma`` (bench ``margin``)
    * - C11
      - S3/S4 = 1 as worked uses 0.28 um units; at 0.5 um units N3 and N4 exceed the gate
        area cap, and the N3 follower's sink leaves fast_hot over 60 nA.
      - serious
-     - Open: the N3/N4 unit is chosen before the redraw, and any unit or area outside the
-       plan's rules is stated with its measured gate-current share (plan step 5).
-     - to come: gate current of each branch at fast_hot; reported row ``current_budget``
+     - N3 and N4 are eight 0.3/10 um units each (48 um2 together), outside the plan's 0.5 um
+       unit, because at 0.5 um the same W/L takes 133 um2 and three times the gate current.
+       At fast_hot N4 loses 0.97 % of its current to gate tunnelling and N3 0.89 %, within the
+       1 % rule; the load loses about 3 %, over it (listed in ``signoff/pending``). The N3
+       follower's sink is a stack of nine 0.15/10 um devices, and fast_hot draws 54.8 nA.
+     - ``make gate-current`` (bench ``gates`` at fast_hot, figures in the README's budget);
+       reported row ``current_budget``
    * - C12
      - LVS of the whole macro would see the top's estimated wire loads as capacitors with no
        drawn device.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from runs.curvature_knob import N3_UNITS, N4_CHOICES, KnobError, bow_mv, with_n4, zero_slope_code
+from runs.curvature_knob import CHOICES, N3_UNITS, KnobError, bow_mv, with_self_cascode, zero_slope_code
 
 SCRIPT = Path(__file__).parent.parent / "runs" / "curvature_knob.py"
 
@@ -33,20 +33,22 @@ def test_bow_refuses_a_short_or_falling_sweep():
         bow_mv([0, 35, 70], [0.4, 0.41])
 
 
-def test_n4_is_redrawn_in_the_pair_only():
-    text = with_n4(PAIR, 13)
+def test_the_self_cascode_is_redrawn_in_the_pair_only():
+    text = with_self_cascode(PAIR, 3, 5)
     pair = text.split(".ends madtrim_pair")[0]
-    assert pair.count("xn4k") == 13
-    assert pair.count("xn3") == N3_UNITS
-    assert "xn4k0 X GS N4K1 " in pair and "xn4k12 N4K12 GS VSS " in pair
+    assert pair.count("xn3k") == 3 and pair.count("xn4k") == 5
+    assert "xn3k0 D3 GS N3K1 " in pair and "xn3k2 N3K2 GS X " in pair
+    assert "xn4k0 X GS N4K1 " in pair and "xn4k4 N4K4 GS VSS " in pair
+    assert "w=0.3u l=10u" in pair and "xn30 " not in pair
     assert "xn4z VREF GS VSS" in text
 
 
-def test_n4_refuses_a_pair_it_does_not_know():
+def test_the_self_cascode_refuses_a_pair_it_does_not_know():
     with pytest.raises(KnobError):
-        with_n4(PAIR.replace("xn43 ", "xn3z "), 11)
+        with_self_cascode(PAIR.replace("xn43 ", "xn9z "), 3, 5)
     with pytest.raises(KnobError):
-        with_n4(PAIR.replace("xn45 C5 GS D5 VSS sg13_lv_nmos w=0.3u", "xn45 C5 GS D5 VSS sg13_lv_nmos w=0.5u"), 11)
+        with_self_cascode(PAIR.replace("xn45 C5 GS D5 VSS sg13_lv_nmos w=0.3u",
+                                       "xn45 C5 GS D5 VSS sg13_lv_nmos w=0.5u"), 3, 5)
 
 
 def make_folders(root, drop=None):
@@ -54,9 +56,10 @@ def make_folders(root, drop=None):
         folder = root / corner
         folder.mkdir(parents=True)
         lines = []
-        for units in N4_CHOICES:
-            lines += [f"n4_{units}_code = 30", f"n4_{units}_clamped = 0", f"n4_{units}_bow_mv = -0.25",
-                      f"n4_{units}_tc_ppm = 12.0", f"n4_{units}_bow31_mv = 0.5", f"n4_{units}_ic_na = 4.6"]
+        for n3, n4 in CHOICES:
+            key = f"sc_{n3}_{n4}_"
+            lines += [f"{key}code = 30", f"{key}clamped = 0", f"{key}bow_mv = -0.25",
+                      f"{key}tc_ppm = 12.0", f"{key}bow31_mv = 0.5", f"{key}ic_na = 4.6"]
         if corner == drop:
             lines = lines[1:]
         (folder / "command.log").write_text("\n".join(lines) + "\n")
@@ -67,7 +70,7 @@ def test_report_reads_every_corner(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "report", str(tmp_path), "a test run"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "| fast_hot | 2.000 | 4.60 | 30 | -0.250 | 12.0 | +0.500 |" in result.stdout
+    assert "| fast_hot | 4/2 = 2.00 | 4.60 | 30 | -0.250 | 12.0 | +0.500 |" in result.stdout
 
 
 def test_report_refuses_a_missing_figure(tmp_path):
@@ -75,7 +78,7 @@ def test_report_refuses_a_missing_figure(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "report", str(tmp_path), "a test run"],
                             capture_output=True, text=True)
     assert result.returncode != 0
-    assert "n4_8_code" in result.stderr
+    assert "sc_8_8_code" in result.stderr
 
 
 def test_zero_slope_code_either_way_round():

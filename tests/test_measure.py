@@ -260,8 +260,8 @@ def test_release_peaks_from_each_case_start():
     text = '"dc 0.37 5e-9"\n"case long long.txt 1e-4"\n"case short short.txt 0"'
     waves = {"long.txt": ([0, 1e-4, 2e-4, 3e-4], [0.9, 0.0, 0.61, 0.37]),
              "short.txt": ([0, 1e-4, 2e-4], [0.37, 0.42, 0.37])}
-    final, peaks = release_peaks(text, fake_reader(waves))
-    assert final == 0.37
+    finals, peaks = release_peaks(text, fake_reader(waves))
+    assert finals == {"long": 0.37, "short": 0.37}
     assert peaks == {"long": 0.61, "short": 0.42}
     with pytest.raises(MeasureError, match="core current"):
         release_peaks(text.replace("5e-9", "1e-12"), fake_reader(waves))
@@ -408,3 +408,36 @@ def test_a_transient_that_gave_up_is_refused():
     with pytest.raises(MeasureError):
         check_transient(aborted)
     check_transient("No. of Data Rows : 583\nsource pd_hot_idd 1.79E-10\n")
+
+
+def test_a_case_on_its_own_copy_settles_to_its_own_dc_value():
+    # the long case's copy rests 6 mV higher; against the other copy's 0.37 V it never settles
+    text = ('"dc 0.37 5e-9"\n"casedc long 0.376 5e-9"\n"case long long.txt 1e-4"\n'
+            '"case short short.txt 0"')
+    waves = {"long.txt": ([0, 1e-4, 2e-4, 3e-4], [0.0, 0.0, 0.40, 0.376]),
+             "short.txt": ([0, 1e-4, 2e-4], [0.37, 0.42, 0.37])}
+    final, results = settling(text, fake_reader(waves))
+    assert final == 0.37 and results["long"] == pytest.approx(3e-4 - 1e-4, rel=0.1)
+    finals, peaks = release_peaks(text, fake_reader(waves))
+    assert finals == {"long": 0.376, "short": 0.37}
+    assert overshoot(finals, peaks) == pytest.approx(0.05)      # short: 0.42 - 0.37
+    waves["long.txt"] = ([0, 1e-4, 2e-4, 3e-4], [0.0, 0.0, 0.46, 0.376])
+    assert overshoot(*release_peaks(text, fake_reader(waves))) == pytest.approx(0.084)
+
+
+def test_a_casedc_line_must_name_a_case_once_and_carry_current():
+    waves = {"a.txt": ([0, 1e-3], [0.37, 0.37])}
+    base = '"dc 0.37 5e-9"\n"case a a.txt 0"\n'
+    with pytest.raises(MeasureError, match="no case"):
+        settling(base + '"casedc b 0.38 5e-9"', fake_reader(waves))
+    with pytest.raises(MeasureError, match="second"):
+        settling(base + '"casedc a 0.38 5e-9"\n"casedc a 0.38 5e-9"', fake_reader(waves))
+    with pytest.raises(MeasureError, match="core current"):
+        settling(base + '"casedc a 0.38 1e-12"', fake_reader(waves))
+    with pytest.raises(MeasureError):
+        settling(base + '"casedc a 0.3x8 5e-9"', fake_reader(waves))
+
+
+def test_overshoot_needs_a_dc_value_for_every_case():
+    with pytest.raises(MeasureError, match="DC value"):
+        overshoot({"a": 0.37}, {"a": 0.4, "b": 0.41})

@@ -84,7 +84,23 @@ Each block is one hand-written SPICE file in `spice/`, with the reason for each 
 
 ### Current budget
 
-On the schematic view at tt, 27 C the supply current is 48.9 nA at I_C of about 5 nA. The three core branches (N1, N2, N3) take I_C each and the load 4 I_C. The cascode-bias sink is N1's stack at half its width and takes I_C/2 (2.6 nA), and the start-up sense takes what its stack of three N1 fingers sinks once the sense node is high, about I_C/6 (0.9 nA). The N1 follower's sink takes 5.3 nA and the N3 follower's sink about I_C. At fast_hot the same branches draw 66.0 nA, over the 60 nA budget row, which is reported only. There I_C is 6.75 nA, the sink carries 0.56 I_C and the sense 0.20 I_C, and the two follower sinks take 13.6 nA together (`doc/failures/cascode-bias-half-current.md`). In power-down the supply draws 0.007 nA at slow_cold, 0.057 nA at tt and 0.81 nA at fast_hot, against the 1 nA row at fast_hot; there about 0.4 nA leaves VBP, which is held at VDD so that the mirror wakes with no current, through the off N2 cascode and pair and the mirror gates' overlap (`doc/failures/power-down-hold-current.md`).
+The table gives each branch at code 31 on the schematic view (a probe of the operating point of the commit below, not a row), with the gate current that each branch loses or gains from gate tunnelling at fast_hot (`make gate-current`, bench `benches/gates.py`, schematic). The plan allows each branch 1 % of its own current in gate current at 70 C.
+
+| Branch | Sized for | tt (nA) | slow_cold (nA) | fast_hot (nA) | Gate current at fast_hot |
+|---|---|---|---|---|---|
+| N1, with its follower's gate on D1 | I_C | 4.58 | 4.13 | 5.14 | 18 pA, 0.36 % |
+| N2 | I_C | 4.59 | 4.14 | 5.15 | 7 pA, 0.14 % |
+| N3, with the N3 follower's and N2 cascode's gates on D3 | I_C | 4.59 | 4.14 | 5.17 | 46 pA, 0.89 % |
+| N4 (carries N2's and N3's current) | 2 I_C | 9.20 | 8.29 | 10.35 | 100 pA, 0.97 % |
+| Mirror units and the cascode-bias replica (gates on VBP) | | | | | 19 pA, 0.37 % of I_C |
+| Load | 4 I_C | 18.4 | 16.6 | 20.6 | **765 pA, 3.7 %** |
+| Cascode-bias sink, N1's stack at half width | I_C/2 | 2.37 | 1.98 | 2.87 | |
+| Start-up sense, three N1 fingers in series | I_C/6 | 0.79 | 0.69 | 0.93 | |
+| N1 follower's sink | | 6.0 | 4.8 | 3.6 | |
+| N3 follower's sink | | 7.5 | 5.3 | 10.0 | |
+| Supply (row `current_budget`, 60 nA, reported) | 50 at tt | 49.0 | 41.8 | 54.8 | |
+
+The supply draws 49.0 nA at tt and stays under the 60 nA budget row at every corner. N3 and N4 are eight 0.3/10 um units each, narrower than the plan's 0.5 um unit for ratio-critical devices: at 0.5 um the same W/L takes 133 um2 for the two and three times the gate current, while at 0.3 um they take 48 um2 and each stays just under 1 % at fast_hot. The load's 97 um2 of gate, set by the zero-slope length that the lower return asks for, loses 3.7 % of the load current at fast_hot, over the plan's 1 %; it is trimmed with the rest of the load's temperature law and is listed in `signoff/pending`. In power-down the supply draws 0.007 nA at slow_cold, 0.049 nA at tt and 0.64 nA at fast_hot, against the 1 nA row at fast_hot; there most of it leaves VBP, which is held at VDD so that the mirror wakes with no current, through the off N2 cascode and pair and the mirror gates' overlap (`doc/failures/power-down-hold-current.md`).
 
 ## Pins
 
@@ -112,7 +128,7 @@ The trim bench (`benches/trim_bench.py`) runs the same procedure on the whole ci
 
 ## Layout
 
-`layout/madtrim_core.py` draws madtrim_pair and madtrim_load with klayout.db and the kit's PCells (`make layout`, into `build/gds/`, which is not committed). The pair's nine units stand in three groups of three rows with N1 in the centre unit, N3 and N4 are interleaved, every matched device points the same way, and every row and group has dummies at its ends and edges, inside a substrate-tie ring with tie rows between the groups. The load's units stand in rows of 16 with dummies at both ends, each segment's switches beside its row and the MSB segment next to VREF. `layout/rules.py` measures LU.b (every part of N+ outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules on both GDS files as part of `make layout`.
+`layout/madtrim_core.py` draws madtrim_pair and madtrim_load with klayout.db and the kit's PCells (`make layout`, into `build/gds/`, which is not committed). The pair's thirteen units stand in one column in groups of 4, 5 and 4 between tie rows, with N1 as the middle unit of the middle group, so that it sits at the centroid of the twelve N2 units in both directions. N3 and N4 take four rows below, interleaved as N3 N4 N4 N3 and N4 N3 N3 N4 so that both centroids lie in the middle. Every matched device points the same way, and every row and group has dummies at its ends and edges, inside a substrate-tie ring. The load's long devices stand in rows of five at the top, then the units in rows of 16 with dummies at both ends, each segment's switches beside the row where it ends, and the sixteen fixed units after segment 0; the top of the segments reaches segment 5's switch on a Metal3 column of its own. `layout/rules.py` measures LU.b (every part of N+ outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules on both GDS files as part of `make layout`.
 
 | Cell | Size | DRC, LVS | Wiring capacitance, extracted | Own row | tt / slow_cold / fast_hot |
 |---|---|---|---|---|---|
