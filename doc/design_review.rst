@@ -199,8 +199,9 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
        mismatch.
      - minor
      - The schematic view carries the drawn cells' wiring from their extraction
-       (``benches/wiring_schematic.spice``). The startup and wake benches over 10 seeds at
-       slow_cold are recorded.
+       (``benches/wiring_schematic.spice``). Over 10 seeds at slow_cold the ramp settles in
+       185 to 236 us and the release after a 100 ms power-down in 431 to 554 us, one seed past
+       500 us; open, listed in ``signoff/pending``.
      - ``runs/settling-seeds.md`` (``make settling-seeds``); rows ``settle_ramp`` and
        ``settle_wake``
    * - C5
@@ -251,7 +252,7 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
      - N3 and N4 are eight 0.3/10 um units each (48 um2 together), outside the plan's 0.5 um
        unit, because at 0.5 um the same W/L takes 133 um2 and three times the gate current.
        At fast_hot N4 loses 0.97 % of its current to gate tunnelling and N3 0.89 %, within the
-       1 % rule; the load loses about 3 %, over it (listed in ``signoff/pending``). The N3
+       1 % rule; the load loses 3.7 %, over it (listed in ``signoff/pending``). The N3
        follower's sink is a stack of nine 0.15/10 um devices, and fast_hot draws 54.8 nA.
      - ``make gate-current`` (bench ``gates`` at fast_hot, figures in the README's budget);
        reported row ``current_budget``

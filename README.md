@@ -1,6 +1,6 @@
 # Madtrim
 
-Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coefficient, a hard macro on IHP SG13G2 built from sg13_lv devices for the duty-cycled sensor ADC of a medical implant. It runs from 1.08 to 1.32 V over 0 to 70 C, draws about 55 nA at tt, holds about 0.40 V on a 2 pF load, and its temperature coefficient is trimmed once at test with a 6-bit code on static pins.
+Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coefficient, a hard macro on IHP SG13G2 built from sg13_lv devices for the duty-cycled sensor ADC of a medical implant. It runs from 1.08 to 1.32 V over 0 to 70 C, draws about 49 nA at tt, holds about 0.42 V on a 2 pF load, and its temperature coefficient is trimmed once at test with a 6-bit code on static pins.
 
 ```
  VDD ──┬──────────────── madtrim_pd: header (open in PD) ────── VDDI ──────────────────────────┐
@@ -20,52 +20,55 @@ Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coef
 
 ## Results
 
-The table is the datasheet's (`doc/datasheet.md`). The extracted figures come from `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit 33c2d4f (2026-12-25), where madtrim_pair and madtrim_load are simulated from the extraction of their layout (capacitance only) and the other blocks from their schematic. The schematic figures come from `signoff run runs/schematic_view.toml` on the same commit, with every block from its schematic. The typical corner is tt (1.2 V, 27 C); the corners are slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), given as slow_cold / fast_hot, and the spread over 20 fixed mismatch seeds is given as tt / slow_cold / fast_hot where a row runs them. A dash marks a corner where the row is not run, and a miss is marked in bold. The main configuration ends SIGNOFF OPEN, with every unmet item in `signoff/pending`; the schematic view, which has no pending list, ends SIGNOFF FAIL on the same open row.
+The table is the datasheet's (`doc/datasheet.md`). The extracted figures come from `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit f1bcbc6 (2026-12-25), where madtrim_pair and madtrim_load are simulated from the extraction of their layout (capacitance only) and the other blocks from their schematic. The schematic figures come from `signoff run runs/schematic_view.toml` on the same commit, with every block from its schematic and the drawn cells' wiring as estimated loads. The typical corner is tt (1.2 V, 27 C); the corners are slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), given as slow_cold / fast_hot, and the spread over 20 fixed mismatch seeds is given as tt / slow_cold / fast_hot where a row runs them. A dash marks a corner where the row is not run. Every row of both configurations is met; the main configuration ends SIGNOFF OPEN with the items of `signoff/pending` below, and the schematic view ends SIGNOFF PASS.
 
 | Row | Limit | Typical, extracted | Corners, extracted | Seeds, extracted | Typical, schematic | Corners, schematic | Seeds, schematic |
 |---|---|---|---|---|---|---|---|
-| VREF at code 31 (V) | 0.22 to 0.55 (0.27 to 0.45 at tt) | 0.399 | 0.446 / 0.361 | | 0.399 | 0.446 / 0.361 | |
-| TC after trim, 0 to 70 C, box method (ppm/C) | 60 | 13.2 | 8.3 / 32.3 | 8.9 to 16.3 / 3.7 to 11.2 / 22.4 to 39.5 | 13.1 | 8.2 / 32.7 | 6.3 to 14.8 / 3.0 to 12.7 / 24.4 to 39.8 |
+| VREF at code 31 (V) | 0.22 to 0.55 (0.27 to 0.45 at tt) | 0.421 | 0.469 / 0.373 |  | 0.421 | 0.469 / 0.373 |  |
+| TC after trim, 0 to 70 C, box method (ppm/C) | 60 | 20.7 | 20.6 / 10.3 | 18.1 to 20.7 / 19.5 to 21.7 / 8.9 to 12.8 | 20.6 | 20.6 / 10.5 | 18.1 to 20.7 / 19.4 to 21.8 / 9.4 to 12.3 |
 | Trim yield at 60 ppm/C, share of 20 seeds | 0.9 at tt (own rows at the corners) | | | 1.0 / 1.0 / 1.0 | | | 1.0 / 1.0 / 1.0 |
-| Trimmed code | seeds: mean ±3 sigma inside 4 to 59 (plan) | 33 | 25 / 44 | 26 to 42 / 17 to 36 / 36 to 52; **mean + 3 sigma 59.6 at fast_hot** | 33 | 25 / 44 | 27 to 43 / 18 to 37 / 38 to 53 |
-| TC at code 31 (ppm/C, reported) | | 25 | 70 / 216 | | 25 | 70 / 217 | |
-| VREF at the trimmed code, 0 to 70 C mean (V, reported) | | 0.397 | 0.451 / 0.339 | | 0.397 | 0.451 / 0.339 | |
-| Line sensitivity, 1.08 to 1.32 V, worst of codes 0, 31, 63 (%/V) | 1.5 (0.5 at tt, stretch) | 0.45 | 0.37 / 1.01 | | 0.45 | 0.38 / 1.01 | |
-| Lowest supply meeting 1.5 %/V (V) | 1.08 at slow_cold | – | 0.84 / – | | – | 0.84 / – | |
-| Supply current (nA) | 100 at tt (60, stretch) | 54.7 | 40.7 / **74.6, stretch missed** | | 54.7 | 40.7 / 74.7 | |
-| Power-down current (nA) | 1 at fast_hot (own row) | 0.072 | 0.011 / 0.872 | | 0.072 | 0.011 / 0.879 | |
-| VREF in power-down, worst of codes 0, 31, 63 (uV) | 50 mV (own row) | 0.12 | 0.02 / 1.2 | | 0.13 | 0.02 / 1.3 | |
-| Settling to 1 mV after a 10 us supply ramp (us) | 500 | 143 | 322 / 93 | | 143 | 314 / 92 | |
-| Settling to 1 mV after PD release, worst case (us) | 500 | 130 | 347 / 92 | | 134 | 338 / 88 | |
-| VREF peak above its final value on PD release, worst case (mV) | 50 (own row) | 0.2 | 1.5 / 30.5 | | 0.0 | 0.6 / 30.9 | |
+| Trimmed code | seeds: mean ±3 sigma inside 4 to 59 (plan) | 28 | 22 / 36 | 24 to 29 / 18 to 23 / 32 to 39 | 28 | 22 / 36 | 25 to 31 / 19 to 25 / 33 to 40 |
+| TC at code 31 (ppm/C, reported) |  | 32 | 54 / 31 |  | 32 | 54 / 32 |  |
+| VREF at the trimmed code, 0 to 70 C mean (V, reported) |  | 0.423 | 0.477 / 0.368 |  | 0.423 | 0.477 / 0.368 |  |
+| Line sensitivity, 1.08 to 1.32 V, worst of codes 0, 31, 63 (%/V) | 1.5 (0.5 at tt, stretch) | 0.11 | 0.08 / 0.50 |  | 0.11 | 0.08 / 0.50 |  |
+| Lowest supply meeting 1.5 %/V (V) | 1.08 at slow_cold | – | 0.80 / – | | – | 0.80 / – | |
+| Supply current (nA) | 100 at tt (60, stretch) | 49.0 | 41.8 / 54.8 |  | 49.0 | 41.8 / 54.8 |  |
+| Power-down current (nA) | 1 at fast_hot (own row) | 0.049 | 0.007 / 0.639 |  | 0.049 | 0.007 / 0.647 |  |
+| VREF in power-down, worst of codes 0, 31, 63 (uV) | 50 mV (own row) | 0.08 | 0.01 / 0.86 |  | 0.08 | 0.01 / 0.88 |  |
+| Settling to 1 mV after a 10 us supply ramp (us) | 500 | 133 | 210 / 92 |  | 128 | 197 / 61 |  |
+| Settling to 1 mV after PD release, worst case (us) | 500 | 183 | 454 / 111 |  | 178 | 446 / 102 |  |
+| VREF peak above its final value on PD release, worst case (mV) | 50 (own row) | 4.1 | 0.0 / 38.9 |  | 2.5 | 0.0 / 37.3 |  |
+| Peak mirror-unit current on PD release (I_C, reported) |  | 24.0 | 18.1 / 22.6 |  | 24.9 | 19.2 / 23.2 |  |
 | Start-up kick fires after 100 ms of PD from the running state | fires (own row) | yes | yes / yes | | yes | yes / yes | |
-| Peak mirror-unit current on PD release (I_C, reported) | | 8.2 | 2.9 / 11.3 | | 9.0 | 3.2 / 11.8 | |
-| VREF after a 1 ms supply ramp (V) | 0.22 to 0.55 | 0.399 | 0.446 / 0.361 | | 0.399 | 0.446 / 0.361 | |
-| Recovery to 0.1 mV after a 40 fC draw (us, reported) | | 53 | 62 / 46 | | 54 | 63 / 47 | |
-| Output noise, 0.1 Hz to 1 kHz, `.noise` (uV rms, reported) | | 391 | – | | 392 | – | |
-| Model against the transistors at the trimmed code, at 5, 15, ..., 65 C, which the fit does not use (mV) | 0.3 | 0.070 | 0.051 / 0.072 | | 0.063 | 0.055 / 0.076 | |
-| Worst trim segment weight fitted by the model (units) | 0.5 (own row) | 0.088 | 0.123 / 0.077 | | 0.089 | 0.123 / 0.080 | |
-| Return ratio of the self-biased loop at its working point | below 1 (own row) | 0.805 | 0.824 / 0.772 | | 0.805 | 0.824 / 0.772 | |
-| Highest return of the self-biased loop above 30 nA | 0.5 (own row) | **0.61, unmet** | **0.58 / 0.65, unmet** | | **0.61** | **0.58 / 0.65** | |
-| Phase margin, N1 follower loop (deg) | 45 (own row) | 59.2 | 63.7 / 75.1 | | 60.6 | 66.1 / 75.5 | |
-| Phase margin, N3 follower loop (deg) | 45 (own row) | 55.4 | 59.7 / 57.8 | | 55.8 | 59.7 / 58.7 | |
-| Worst V_DS margin (mV) | 0 (own row) | | | – / 5.7 / 11.4 | | | – / 9.4 / 7.5 |
-| Off-state current into core nodes (pA) | 5 at fast_hot (own row) | – | – / 0.64 | | – | – / 0.64 | |
-| VREF shift from the trim switches, codes 0, 31, 63 (mV) | 0.1 at fast_hot (own row) | – | – / 0.055 | | – | – / 0.066 | |
+| VREF after a 1 ms supply ramp (V) | 0.22 to 0.55 | 0.421 | 0.468 / 0.373 |  | 0.421 | 0.469 / 0.373 |  |
+| Recovery to 0.1 mV after a 40 fC draw (us, reported) |  | 77 | 80 / 76 |  | 78 | 81 / 76 |  |
+| Output noise, 0.1 Hz to 1 kHz, `.noise` (uV rms, reported) |  | 190 | – / – |  | 190 | – / – |  |
+| Model against the transistors at the trimmed code, at 5, 15, ..., 65 C, which the fit does not use (mV) | 0.3 | 0.082 | 0.055 / 0.085 |  | 0.083 | 0.055 / 0.088 |  |
+| Worst trim segment weight fitted by the model (units) | 0.5 (own row) | 0.090 | 0.168 / 0.121 |  | 0.090 | 0.168 / 0.122 |  |
+| Return ratio of the self-biased loop at its working point | 0.65 (own row) | 0.566 | 0.573 / 0.544 |  | 0.566 | 0.573 / 0.544 |  |
+| Highest return of the self-biased loop above 30 nA | 0.5 (own row) | 0.34 | 0.32 / 0.35 |  | 0.34 | 0.32 / 0.35 |  |
+| Phase margin, N1 follower loop (deg) | 45 (own row) | 63.0 | 57.0 / 80.7 |  | 65.0 | 59.4 / 80.6 |  |
+| Phase margin, N3 follower loop (deg) | 45 (own row) | 56.6 | 54.7 / 62.1 |  | 55.8 | 53.3 / 61.9 |  |
+| Off-state current into core nodes (pA) | 5 at fast_hot (own row) | – | – / 0.89 |  | – | – / 0.89 |  |
+| VREF shift from the trim switches, codes 0, 31, 63 (mV) | 0.1 at fast_hot (own row) | – | – / 0.065 |  | – | – / 0.069 |  |
+| Worst V_DS margin, and mean - 3 sigma (mV) | 0 (own rows) | | | 109.2, 103.9 / 16.2, 9.9 / 15.3, 8.3 | | | 104.8, 102.0 / 22.2, 10.6 / 11.3, 8.0 |
+| I_C, sigma over mean, 20 seeds (reported) | | | | 5.9 % / 6.6 % / 4.9 % | | | 6.0 % / 6.8 % / 5.0 % |
+| VREF at code 31, sigma over 20 seeds (mV, reported) | | | | 5.8 / 5.9 / 5.6 | | | 5.9 / 5.9 / 5.6 |
 
-The zero-slope codes over corners and seeds of this run are recorded in `runs/trim-range.md`: mean ±3 sigma lies inside codes 4 to 59 at tt and slow_cold, and at fast_hot mean + 3 sigma is 59.6, 0.6 codes past the plan's bound. This run's 20 seeds give other worst cases than the run of the earlier README, which had none of the power-down and start-up devices added since: the worst V_DS margin of 20 seeds moved from 15.5 to 5.7 mV at slow_cold and from 10.1 to 11.4 mV at fast_hot on the extracted core, and the codes at fast_hot from 38 to 55 to 36 to 52. Over these 20 seeds the V_DS margin has a mean of 73.6 mV and sigma of 30.2 mV at slow_cold and 23.2 mV and 7.1 mV at fast_hot, so mean - 3 sigma is below 0 at both (C1 in `doc/design_review.rst`). The trim procedure run 200 times on the model's tables with tester noise picks one of two neighbouring codes at each corner (`runs/model-records.md`). VREF falls below 1 mV within 7 us of PD and ends at the power bench's DC reading (`runs/pd-vref.md`). The drawn cells' own rows are in the Layout section.
+The zero-slope codes over corners and seeds of this run are recorded in `runs/trim-range.md`: the code's sigma over 20 seeds is 1.4 to 2.1 codes (5 to 7 before the return was lowered), and mean ±3 sigma lies inside codes 16.6 to 41.3, at least 12.6 codes inside the plan's 4 to 59 at every corner. The trim procedure run 200 times on the model's tables with tester noise picks the best code or its neighbour at each corner (`runs/model-records.md`). Over 10 seeds at slow_cold the supply ramp settles in 185 to 236 us and the release from power-down in 431 to 554 us (`runs/settling-seeds.md`). The curvature that the self-cascode ratio gives, for the curvature trim that follows, is in `runs/curvature-knob.md`: at tt and slow_cold the bow at the zero-slope code stays positive from S3/S4 = 1 to 2 and halves, and at fast_hot it changes sign. The drawn cells' own rows are in the Layout section.
 
 What is not met, also listed in `signoff/pending`:
-- The highest return of the self-biased loop above 30 nA is 0.58 to 0.65 against 0.5. The loop has one solution at every corner, and its return falls smoothly from 1 at the working point and passes 0.5 near 48 nA. Of three attempts recorded in `runs/attempts/`, a self-cascode at S3/S4 = 1 meets the row on the schematic, but it redraws the pair and the load and has not been carried into the drawn core yet.
-- The supply current at fast_hot is 74.6 nA in this run, over the 60 nA budget row, which is reported only. With the bias sink and the start-up sense cut since, the schematic view draws 66.0 nA there.
-- The zero-slope code's mean + 3 sigma over 20 seeds at fast_hot is 59.6, past the plan's code 59; the spread comes from the loop's return at its working point (C1).
-- Not built yet, each a row of `signoff/pending`: the loop's return at the working point brought to 0.65 or below with its seeded rows (margins at mean - 3 sigma, I_C's and VREF's spread), the settling runs over seeds and the branches' gate currents; the drawings of madtrim_mirror, madtrim_shift, madtrim_startup and madtrim_pd, and of the whole macro with its LVS against `spice/`.
+- Over 10 mismatch seeds at slow_cold, the release after a 100 ms power-down settles in up to 554 us (seed 9) against the 500 us the plan asks of every seed; the nominal part takes 454 us. The start-up's kick devices are long enough to hold fast_hot's overshoot on release at 39 mV, which slows the release at slow_cold. A kick that also lifts D1 is the change to try.
+- The load loses 3.7 % of its current to gate tunnelling at fast_hot, over the plan's 1 % a branch (see the current budget below).
+- The drawings of madtrim_mirror, madtrim_shift, madtrim_startup and madtrim_pd are not built, nor the whole macro with its LVS against `spice/`.
+
+The weakest case that passes is the 1 ms supply ramp at slow_cold: VREF enters the 1 mV band only at 1.99 ms of the 2 ms bench (`doc/failures/slow-ramp-kick-release.md`).
 
 ## How it works
 
 A self-biased current source makes a current I_C that follows the NMOS specific current. The pair N1 and N2 (1 to 12, both in weak inversion) puts U_T ln 12 across N4, the triode half of the self-cascode N3 and N4, and the self-cascode turns that voltage into I_C of about 4.6 nA at tt. The PMOS mirror feeds I_C to the three core branches and 4 I_C to the load, a diode-connected stack of NMOS. Because the load's current follows the specific current, its inversion level, and so the slope of VREF over temperature, is set by size ratios alone. The trim code shorts binary segments of the stack, which changes the load's W/L and moves the slope through zero, as in "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature Coefficient" (Luong, 2014, sections 4.3 to 4.6).
 
-The loop that sets I_C is positive feedback, and how much of a disturbance it returns at its working point decides how far mismatch, supply and noise move the current. With N4 in weak inversion the return would be exactly 1. N3 and N4 are the same size (S3/S4 = 1) and the pair's ratio is 12, so the self-cascode must sit in moderate inversion to make U_T ln 12, where V_X rises with current and the return falls to 0.54 to 0.57. Every disturbance of I_C is then multiplied by about 2.3 rather than 5, which cut I_C's spread over seeds to about 6 %, the noise to half and the zero-slope code's spread to about a code. The cost is that I_C now follows the specific current almost exactly, so the load sits near its own zero-temperature-coefficient point; its upper part is long devices, whose lower threshold keeps VREF near 0.42 V at tt (`doc/failures/low-return-vref.md`).
+The loop that sets I_C is positive feedback, and how much of a disturbance it returns at its working point decides how far mismatch, supply and noise move the current. With N4 in weak inversion the return would be exactly 1. N3 and N4 are the same size (S3/S4 = 1) and the pair's ratio is 12, so the self-cascode must sit in moderate inversion to make U_T ln 12, where V_X rises with current and the return falls to 0.54 to 0.57. Every disturbance of I_C is then multiplied by about 2.3 rather than 5, which cut I_C's spread over seeds from 15 to 19 % to 5 to 7 %, the output noise from 391 to 190 uV rms and the zero-slope code's sigma from 5 to 7 codes to 1.4 to 2.1. The cost is that I_C now follows the specific current almost exactly, so the load sits near its own zero-temperature-coefficient point; its upper part is long devices, whose lower threshold keeps VREF near 0.42 V at tt (`doc/failures/low-return-vref.md`).
 
 Two devices of the core must stay saturated although their gate sits at their own drain in a plain diode connection: N1 and N3. Each has its drain lifted above its gate by a follower in madtrim_shift. N1's follower is a stack of 0.3 um wide devices whose V_GS moves little between the corners, so N1's drain follows the pair gate and little else. N3's follower is wide and short, so that D3, which also gates the N2 cascode, leaves N3's cascode its headroom at ss, 0 C. Each follower forms a small feedback loop with its device, compensated by a MIM capacitor on the drain node. Without these shifts the first core's current bent up above 40 C at ff and left 104 ppm/C after trim.
 
@@ -108,7 +111,7 @@ The supply draws 49.0 nA at tt and stays under the 60 nA budget row at every cor
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | ground and substrate |
-| VREF | output | reference, about 0.40 V at tt, up to 2 pF |
+| VREF | output | reference, about 0.42 V at tt, up to 2 pF |
 | PD | input, static | 1 turns every branch off and pulls VREF to VSS |
 | TRIM0 to TRIM5 | input, static | trim code; a set bit shorts its load segment |
 
@@ -116,13 +119,13 @@ Madtrim has no clocked logic. PD and the trim bits are static pins, and the only
 
 ## Trim at test
 
-The production procedure is `madtrim/trim.py`. It reads VREF at all 64 codes at 0 C and at 70 C and fits a quadratic to the end-point slope against code. It returns the code nearest the fit's zero crossing, clamped to 0 or 63 (and flagged) when the crossing lies outside the range. A tester reading averaged over 100 ms carries about 0.2 mV rms of the reference's own noise (0.1 to 10 Hz, `.noise`), against about 0.35 mV of end-point difference a code. In the tests the fit lands within one code of the true zero in every one of 200 fixed-seed draws each way, where picking the smallest reading managed about three in four. The procedure refuses a fit whose rms residual is more than twice what the reading noise explains, a slope that turns back inside the range, a missing code, a reading that is not finite, temperatures in the wrong order and a dead reference.
+The production procedure is `madtrim/trim.py`. It reads VREF at all 64 codes at 0 C and at 70 C and fits a quadratic to the end-point slope against code. It returns the code nearest the fit's zero crossing, clamped to 0 or 63 (and flagged) when the crossing lies outside the range. A tester reading averaged over 100 ms carries about 0.10 mV rms of the reference's own noise (0.1 to 10 Hz, `.noise`), against about 0.18 mV of end-point difference a code. In the tests the fit lands within one code of the true zero in every one of 200 fixed-seed draws each way, where picking the smallest reading managed about three in four. The procedure refuses a fit whose rms residual is more than twice what the reading noise explains, a slope that turns back inside the range, a missing code, a reading that is not finite, temperatures in the wrong order and a dead reference.
 
 ```
 python3 -m madtrim.trim table.csv      # temp_c,code,vref_v, 128 lines
 ```
 
-It prints the code, its slope in ppm/C against that code's own VREF, the crossing and the clamp flag. One code moves the slope by about 14 ppm/C at tt.
+It prints the code, its slope in ppm/C against that code's own VREF, the crossing and the clamp flag. One code moves the slope by about 6 ppm/C at tt.
 
 The trim bench (`benches/trim_bench.py`) runs the same procedure on the whole circuit at every corner and mismatch seed. It first measures the output noise from 0.1 to 10 Hz with `.noise` at mid-code, then solves every code at every temperature from 0 to 70 C in 10 C steps in one nested DC sweep that steps through the codes in Gray order. It adds a fixed-seed error of the measured noise to each of the 128 readings at 0 and 70 C, lets the procedure choose, and takes the box TC of the chosen code from the noiseless curve. The zero-slope codes over corners and seeds are recorded in `runs/trim-range.md`.
 
@@ -132,10 +135,10 @@ The trim bench (`benches/trim_bench.py`) runs the same procedure on the whole ci
 
 | Cell | Size | DRC, LVS | Wiring capacitance, extracted | Own row | tt / slow_cold / fast_hot |
 |---|---|---|---|---|---|
-| madtrim_pair | 69.2 x 85.6 um | clean, match | 296 fF | V_X against U_T ln 8 at the working current, at most 10 % | 6.0 / 5.3 / 7.6 % |
-| madtrim_load | 47.6 x 34.1 um | clean, match | 109 fF | worst VREF step a code against the mean step, at most 0.5 LSB | 0.37 / 0.38 / 0.39 LSB |
+| madtrim_pair | 73.1 x 122.5 um | clean, match | 466 fF | V_X against U_T ln 12 at the working current, at most 10 % | 5.4 / 5.1 / 6.4 % |
+| madtrim_load | 65.6 x 37.2 um | clean, match | 133 fF | worst VREF step a code against the mean step, at most 0.5 LSB | 0.40 / 0.50 / 0.39 LSB |
 
-The row figures come from `signoff run signoff/madtrim_pair.toml` and `signoff run signoff/madtrim_load.toml` in the same `.ci/run`, both ending SIGNOFF PASS. The wiring capacitance is the sum of the extracted capacitors of each cell's netlist from that extraction.
+The row figures come from `signoff run signoff/madtrim_pair.toml` and `signoff run signoff/madtrim_load.toml` in the same `.ci/run`, both ending SIGNOFF PASS. The load's step at slow_cold, 0.498 LSB, has almost no room: the upper segments weigh a little more than their units next to the long devices, and the step from code 47 to 48, where segment 4 is shorted, is the one that reaches it. Side by side the two cells take 139 x 123 um, inside the plan's 150 x 150 um. The wiring capacitance is the sum of the extracted capacitors of each cell's netlist from that extraction.
 
 ![madtrim_pair](doc/madtrim_pair.png) ![madtrim_load](doc/madtrim_load.png)
 
@@ -154,10 +157,10 @@ make run     # draws the core, then the whole circuit at tt from a 10 us supply 
 make test    # unit tests of the trim procedure, the model fit, the bench measurements and the rule script
 ```
 
-`make signoff` runs every configuration: `signoff/madtrim.toml` (the whole macro, with the drawn pair and load simulated from their extraction) and `signoff/madtrim_pair.toml` and `signoff/madtrim_load.toml` (DRC, LVS and extraction of each drawn cell with its own row). CI runs the same. While items in `signoff/pending` are open, the main configuration ends with SIGNOFF OPEN. `make trim-range`, `make crossings`, `make model-records` and `make pd-vref` repeat the records in `runs/`, and `make plots` draws the datasheet's plots into `doc/plots/` from the run folders of the last `make signoff`.
+`make signoff` runs every configuration: `signoff/madtrim.toml` (the whole macro, with the drawn pair and load simulated from their extraction) and `signoff/madtrim_pair.toml` and `signoff/madtrim_load.toml` (DRC, LVS and extraction of each drawn cell with its own row). CI runs the same. While items in `signoff/pending` are open, the main configuration ends with SIGNOFF OPEN. `make trim-range`, `make crossings`, `make model-records`, `make pd-vref`, `make curvature-knob`, `make settling-seeds` and `make gate-current` repeat the records in `runs/` and the README's gate currents, and `make plots` draws the datasheet's plots into `doc/plots/` from the run folders of the last `make signoff`.
 
 ## Verification
 
 The benches are plain ngspice decks in `benches/`, run by signoff at tt, slow_cold and fast_hot. Every pin is fed through a real source impedance, VREF carries 2 pF of the kit's MIM capacitor, and every DC reading checks that the core carries its own current, because the self-biased loop also solves at a dead and at a strong-inversion point. Every bench also fails when ngspice fell back to a transient operating point, which balances nothing. Figures that need more than a `.meas` are computed by `benches/measure.py` and `benches/sweep.py`, which have their own tests. Every deck instances the macro through one harness, `benches/harness.spice`: the pins through 1 kohm, 2 pF of MIM on VREF and the estimated wiring, which each configuration completes with the drawn cells' inner wiring (`benches/wiring_extracted.spice`, empty, or `benches/wiring_schematic.spice`).
 
-The crossings (ff at 70 C and 1.08 V, sf and fs at 27 C, capacitors at wcs with ff transistors and at bcs with ss) were run once outside CI and are recorded in `runs/crossings.md`, on an earlier core without the power-down and start-up devices added since; they have not been run again. One 300 ms transient into power-down at slow_cold, code 63, is recorded in `runs/pd-vref.md`, and the comparison of every figure before and after the benches moved onto one harness in `runs/harness-refactor.md`. The review of the plan, of the first cut and of the drawn core, with the test for each finding, is in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`. What is not met yet is listed in `signoff/pending`.
+The crossings (ff at 70 C and 1.08 V, sf and fs at 27 C, capacitors at wcs with ff transistors and at bcs with ss) were run outside CI on this core and are recorded in `runs/crossings.md`; every row holds there. One 300 ms transient into power-down at slow_cold, code 63, is recorded in `runs/pd-vref.md`, on the core before the return was lowered (it has not been run again), and the comparison of every figure before and after the benches moved onto one harness in `runs/harness-refactor.md`. The review of the plan, of the first cut and of the drawn core, with the test for each finding, is in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`. What is not met yet is listed in `signoff/pending`.
