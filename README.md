@@ -20,7 +20,7 @@ Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coef
 
 ## Results
 
-The table is the datasheet's (`doc/datasheet.md`). The extracted figures come from `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit f1bcbc6 (2026-12-25), where madtrim_pair and madtrim_load are simulated from the extraction of their layout (capacitance only) and the other blocks from their schematic. The schematic figures come from `signoff run runs/schematic_view.toml` on the same commit, with every block from its schematic and the drawn cells' wiring as estimated loads. The typical corner is tt (1.2 V, 27 C); the corners are slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), given as slow_cold / fast_hot, and the spread over 20 fixed mismatch seeds is given as tt / slow_cold / fast_hot where a row runs them. A dash marks a corner where the row is not run. Every row of both configurations is met; the main configuration ends SIGNOFF OPEN with the items of `signoff/pending` below, and the schematic view ends SIGNOFF PASS.
+The table is the datasheet's (`doc/datasheet.md`). The extracted figures come from `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit f1bcbc6 (2026-12-25), where madtrim_pair and madtrim_load are simulated from the extraction of their layout (capacitance only) and the other blocks from their schematic. The schematic figures come from `signoff run runs/schematic_view.toml` on the same commit, with every block from its schematic and the drawn cells' wiring as estimated loads. The typical corner is tt (1.2 V, 27 C); the corners are slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), given as slow_cold / fast_hot, and the spread over 20 fixed mismatch seeds is given as tt / slow_cold / fast_hot where a row runs them. A dash marks a corner where the row is not run. Every row of both configurations is met. In that run the main configuration ended SIGNOFF FAIL only because `signoff/pending` still listed the highest-return row, which it met; with the pending list brought up to date, the `.ci/run` of commit 4c80db0 gave the same figures, every configuration ended SIGNOFF PASS, and the schematic view ends SIGNOFF PASS too. What the plan still asks and no row judges yet is listed below and in `signoff/pending`.
 
 | Row | Limit | Typical, extracted | Corners, extracted | Seeds, extracted | Typical, schematic | Corners, schematic | Seeds, schematic |
 |---|---|---|---|---|---|---|---|
@@ -157,7 +157,7 @@ make run     # draws the core, then the whole circuit at tt from a 10 us supply 
 make test    # unit tests of the trim procedure, the model fit, the bench measurements and the rule script
 ```
 
-`make signoff` runs every configuration: `signoff/madtrim.toml` (the whole macro, with the drawn pair and load simulated from their extraction) and `signoff/madtrim_pair.toml` and `signoff/madtrim_load.toml` (DRC, LVS and extraction of each drawn cell with its own row). CI runs the same. While items in `signoff/pending` are open, the main configuration ends with SIGNOFF OPEN. `make trim-range`, `make crossings`, `make model-records`, `make pd-vref`, `make curvature-knob`, `make settling-seeds` and `make gate-current` repeat the records in `runs/` and the README's gate currents, and `make plots` draws the datasheet's plots into `doc/plots/` from the run folders of the last `make signoff`.
+`make signoff` runs every configuration: `signoff/madtrim.toml` (the whole macro, with the drawn pair and load simulated from their extraction) and `signoff/madtrim_pair.toml` and `signoff/madtrim_load.toml` (DRC, LVS and extraction of each drawn cell with its own row). CI runs the same. A configuration ends with SIGNOFF OPEN while a row fails under a key listed in `signoff/pending`; the project's own keys there list what no row judges yet. `make trim-range`, `make crossings`, `make model-records`, `make pd-vref`, `make curvature-knob`, `make settling-seeds` and `make gate-current` repeat the records in `runs/` and the README's gate currents, and `make plots` draws the datasheet's plots into `doc/plots/` from the run folders of the last `make signoff`.
 
 ## Verification
 
