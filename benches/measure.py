@@ -38,13 +38,15 @@ def check_operating_point(text):
 
 
 def run_log(folder):
-    """The text of run.log in a run's folder, refused when an operating point of the run failed."""
+    """The text of run.log in a run's folder, refused when an operating point of the run failed
+    or a transient gave up on its time step."""
     path = Path(folder) / "run.log"
     try:
         text = path.read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
     check_operating_point(text)
+    check_transient(text)
     return text
 
 

@@ -441,3 +441,9 @@ def test_a_casedc_line_must_name_a_case_once_and_carry_current():
 def test_overshoot_needs_a_dc_value_for_every_case():
     with pytest.raises(MeasureError, match="DC value"):
         overshoot({"a": 0.37}, {"a": 0.4, "b": 0.41})
+
+
+def test_run_log_refuses_a_transient_that_gave_up(tmp_path):
+    (tmp_path / "run.log").write_text("No. of Data Rows : 12\ntran simulation(s) aborted\n")
+    with pytest.raises(MeasureError, match="stopped short"):
+        run_log(tmp_path)
