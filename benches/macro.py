@@ -95,10 +95,10 @@ def decoder(vdd):
     return "\n".join(lines)
 
 
-def start_nodeset(vdd, process=None):
+def start_nodeset(vdd):
     """The fixed start near the working point of the run's process (tt for a crossing such as
     sf), for a supply of vdd."""
-    process = process or os.environ.get("SIGNOFF_PROCESS", "tt")
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
     g, gs, d1, d3, vbp, vbpc = WORKING_POINTS.get(process, WORKING_POINTS["tt"])
     return NODESET.format(g=g, gs=gs, d1=d1, d3=d3, vbp=f"{vdd - vbp:.3f}", vbpc=f"{vdd - vbpc:.3f}")
 
