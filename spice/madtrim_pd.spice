@@ -25,7 +25,7 @@ xhbb HBM PDB VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 * HBM holder, long against leakage in power-down
 xhbl VSS PD HBM VDD sg13_lv_pmos w=0.15u l=2u
 
-* Cascode-bias sink switch, open in power-down; carries 2.6 nA at tt
+* Cascode-bias sink switch, open in power-down; carries 2.4 nA at tt
 xbs BS PDB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * VREF pull-down, three minimum NMOS. While running VPM is held at VDDI, so the upper device
