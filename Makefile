@@ -26,7 +26,8 @@ deps:
 # spacing rules on both
 layout: deps
 	$(KLAYOUT) -r layout/madtrim_core.py
-	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds
+	$(KLAYOUT) -r layout/madtrim_mirror.py
+	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds build/gds/madtrim_mirror.gds
 
 # The layout pictures in doc/
 pictures: layout

@@ -11,6 +11,7 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+NWELL = (31, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
@@ -31,6 +32,10 @@ PAD = 0.28          # Metal1 over a gate contact
 BAR = 0.30          # poly bar under a row, also the poly around its contact
 VIA = 0.19
 COLUMN_WIDTH = 0.3
+WELL_SPACE = 1.2    # n-well edge to the next substrate row or tie
+WELL_OVER = 0.6     # n-well beyond a PMOS row and its gate bar
+WELL_INSET = 0.6    # n-well inside the tie ring
+VIA_PITCH = 4.0     # Via1 along an n-tap's Metal2
 METAL1_SPACE = 0.18
 
 
@@ -42,10 +47,13 @@ def um(value):
     return int(round(value * 1000))
 
 
-def size_of(text):
-    """'w=0.5u l=1.2u' as PCell parameters."""
+def size_of(text, kind="nmos"):
+    """'w=0.5u l=1.2u' as PCell parameters, with the PCell's name under kind."""
     fields = dict(part.split("=") for part in text.split())
-    return {"w": fields["w"], "l": fields["l"], "ng": int(fields.get("ng", 1))}
+    size = {"w": fields["w"], "l": fields["l"], "ng": int(fields.get("ng", 1))}
+    if kind != "nmos":
+        size["kind"] = kind
+    return size
 
 
 class Device:
@@ -66,10 +74,22 @@ def dummy(size, abut=False, at=None):
 class Row:
     def __init__(self, devices, up=(), down=()):
         self.devices, self.up, self.down = devices, list(up), list(down)
+        kinds = {device.size.get("kind", "nmos") for device in devices}
+        if len(kinds) > 1:
+            raise LayoutError(f"a row holds {sorted(kinds)}: one kind of device a row")
+        self.well = kinds == {"pmos"}
 
 
 class Tap:
-    pass
+    well = False
+
+
+class WellTap:
+    """An n-tap row inside the n-well of the PMOS rows next to it, on the net given."""
+    well = True
+
+    def __init__(self, net="VDD"):
+        self.net = net
 
 
 class Shape:
@@ -120,7 +140,7 @@ class Drawing:
     def shape(self, size):
         key = tuple(sorted(size.items()))
         if key not in self.shapes:
-            cell = self.pcell("nmos", size)
+            cell = self.pcell(size.get("kind", "nmos"), {key: value for key, value in size.items() if key != "kind"})
             metal = self.boxes(cell, METAL1)
             strips = []
             for x in sorted({round(box.center().x, 3) for box in self.boxes(cell, CONT)}):
@@ -223,14 +243,17 @@ def build(drawing, stack, columns, ports):
     width = right + EDGE + RING
 
     # y of every row, track and tie, top down from 0
-    bases, taps, y = {}, [], 0.0
+    bases, taps, well_taps, spans, y = {}, [], [], {}, 0.0
     for index, item in enumerate(stack):
         above = stack[index - 1] if index else None
         below = stack[index + 1] if index + 1 < len(stack) else None
-        if isinstance(item, Tap):
+        if above is not None and above.well != item.well:
+            y -= WELL_SPACE
+        if isinstance(item, (Tap, WellTap)):
             if index:
                 y -= CLEAR
-            taps.append(y)
+            (well_taps if item.well else taps).append((y, index))
+            spans[index] = (y, y - RING)
             y -= RING
             continue
         if not isinstance(above, Row):
@@ -246,6 +269,7 @@ def build(drawing, stack, columns, ports):
         base = y - max(shape.poly_top for shape in shapes)
         bases[index] = base
         y = base + min(shape.poly_bottom for shape in shapes) - BAR
+        spans[index] = (base + max(shape.poly_top for shape in shapes), y)
         nets = channel_nets(item, below if isinstance(below, Row) else None)
         for number, net in enumerate(nets):
             y -= FIRST_TRACK if number == 0 else TRACK_PITCH
@@ -320,6 +344,26 @@ def build(drawing, stack, columns, ports):
             track[1] = RING / 2
             drawing.square(VIA1, RING / 2, track[0], VIA)
 
+    # n-taps on a Metal2 track of their net, and one n-well over each run of PMOS rows and n-taps
+    well_left, well_right = RING + WELL_INSET, width - RING - WELL_INSET
+    for y, index in well_taps:
+        y += shift
+        tap = drawing.pcell("ntap1", {"w": f"{well_right - well_left - 0.6:.3f}u", "l": f"{RING}u"})
+        drawing.place(tap, well_left + 0.3, y - RING)
+        left, right = well_left + 0.8, well_right - 0.8
+        drawing.tracks[(f"tap{index}", stack[index].net)] = [y - RING / 2, left, right]
+        for number in range(int((right - left) // VIA_PITCH) + 1):
+            drawing.square(VIA1, left + number * VIA_PITCH, y - RING / 2, VIA)
+    run = []
+    for index, item in enumerate(stack + [Tap()]):
+        if item.well:
+            run.append(index)
+        elif run:
+            top_y = spans[run[0]][0] + shift + WELL_OVER
+            bottom_y = spans[run[-1]][1] + shift - WELL_OVER
+            drawing.box(NWELL, well_left, bottom_y, well_right, top_y)
+            run = []
+
     # columns in Metal3; a port's runs to the top edge
     top = height
     for net, x in columns.items():
@@ -342,7 +386,7 @@ def build(drawing, stack, columns, ports):
         drawing.box(METAL2, track[1] - 0.25, track[0] - TRACK_WIDTH / 2, track[2] + 0.25, track[0] + TRACK_WIDTH / 2)
 
     # substrate-tie ring and tie rows
-    taps = [y + shift for y in taps]
+    taps = [y + shift for y, _ in taps]
     horizontal = drawing.pcell("ptap1", {"w": f"{width:.3f}u", "l": f"{RING}u"})
     drawing.place(horizontal, 0, 0)
     drawing.place(horizontal, 0, top - RING)
@@ -371,3 +415,48 @@ def build(drawing, stack, columns, ports):
                 raise LayoutError(f"{name}: port {net} is not on any track")
             drawing.label(METAL2, net, (entries[0][1] + entries[0][2]) / 2, entries[0][0])
     return drawing, width, height
+
+
+# MIM layers
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+PLATE_OVER = 0.6     # the cmim PCell's Metal5 beyond its MIM
+EXIT = 1.3           # plate edge to the top plate's TopVia1
+STACK = 0.5          # Metal2 to Metal4 pads of a via stack
+
+
+def via_stack(drawing, x, y, lowest, highest):
+    """Vias from Metal `lowest` up to Metal `highest` at (x, y), with a pad on every layer between."""
+    vias = [VIA1, VIA2, VIA3, VIA4]
+    metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
+    for level in range(lowest, highest):
+        drawing.square(vias[level - 1], x, y, VIA)
+        if level > lowest:
+            drawing.square(metals[level - 1], x, y, STACK)
+
+
+def mim(drawing, x, y, side, tap):
+    """A square cap_cmim with its MIM at (x, y) over the cell, Metal5 plate to VSS on the bottom ring bar,
+    top plate out to the right and down in Metal4 to a Via3 on the net's Metal3 column at tap (x, y).
+
+    The plate must reach over the bottom ring bar, so y is at most 0.9 um."""
+    if y - PLATE_OVER > RING - 0.3:
+        raise LayoutError(f"{drawing.name}: a MIM at y = {y} um does not reach the ring")
+    drawing.place(drawing.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}), x, y)
+    for k in range(3):
+        via_stack(drawing, x + 0.5 + k * 2.0, RING / 2, 1, 5)
+
+    centre = y + side / 2
+    exit_x = x + side + PLATE_OVER + EXIT
+    drawing.box(TOPMETAL1, x + side / 2, centre - 0.82, exit_x + 0.63, centre + 0.82)
+    drawing.square(TOPVIA1, exit_x, centre, 0.42)
+    drawing.box(METAL5, exit_x - 0.45, centre - 0.45, exit_x + 0.45, centre + 1.4)
+    drawing.square(VIA4, exit_x, centre + 1.0, VIA)
+    column_x, via_y = tap
+    drawing.box(METAL4, exit_x - 0.2, min(centre + 1.0, via_y) - 0.2, exit_x + 0.2, max(centre + 1.0, via_y) + 0.2)
+    drawing.box(METAL4, min(exit_x, column_x) - 0.2, via_y - 0.2, max(exit_x, column_x) + 0.2, via_y + 0.2)
+    drawing.square(VIA3, column_x, via_y, VIA)

@@ -10,7 +10,7 @@ xcore VDD VSS VREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDI VBP VBPC G GS X D
 + D1 D1F D2 D2M D3 D3F
 xpd VDD VSS PD PDB VDDI VBPC VBP BS VREF madtrim_pd
 xstart VDD VDDI VSS PD VBP VBPC GS G D3 madtrim_startup
-xmirror VDD VDDI VBP VBPC G GS D1 D2M D3 VREF BS VSS madtrim_mirror
+xmirror VDD VDDI VBP VBPC G D1 D2M D3 VREF BS VSS madtrim_mirror
 xshift VDDI D1F G D3F GS VSS madtrim_shift
 xpair D1 D2 D3 G X GS VSS madtrim_pair
 xload VREF VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 madtrim_load

@@ -1,7 +1,7 @@
 * Madtrim PMOS mirror, cascode bias and N2 cascode
 * Every mirror device is one 2/10 um unit (two fingers), long for matching, so branch ratios
 * are unit counts. Every n-well is tied to VDD, so no P+ junction forward-biases into VDDI.
-.subckt madtrim_mirror VDD VDDI VBP VBPC G GS D1 D2 D3 VREF BS VSS
+.subckt madtrim_mirror VDD VDDI VBP VBPC G D1 D2 D3 VREF BS VSS
 
 * Reference branch: N2 through its cascode into the diode at VBP; no cascode under the diode,
 * for which 0.23 to 0.38 V of V_SG leaves no room
