@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/madtrim.toml
 KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: run test signoff layout pictures plots load deps trim-range crossings pd-vref model-records \
+.PHONY: run test signoff layout extracted pictures plots load deps trim-range crossings pd-vref model-records \
 	curvature-knob settling-seeds gate-current clean
 
 # Whole circuit at tt from a supply ramp, printing VREF
@@ -27,6 +27,15 @@ deps:
 layout: deps
 	$(KLAYOUT) -r layout/madtrim_core.py
 	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds
+
+# Magic's extraction of each drawn cell in build/extracted, and a copy with the schematic's instance
+# names in build/extracted/named for benches that probe devices
+NAMED := madtrim_pair madtrim_load
+extracted: layout
+	for cell in $(NAMED); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) -m layout.names spice/$$cell.spice build/extracted/$$cell.spice \
+	    build/extracted/named/$$cell.spice || exit 1; done
 
 # The layout pictures in doc/
 pictures: layout
