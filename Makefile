@@ -7,14 +7,14 @@ KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs
 	curvature-knob settling-seeds gate-current clean
 
 # Whole circuit at tt from a supply ramp, printing VREF
-run: deps layout
+run: deps extracted
 	signoff sim $(CONFIG) func --corner tt
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration: the whole macro, then each drawn cell alone
-signoff: deps layout
+signoff: deps extracted
 	signoff run $(CONFIG)
 	signoff run signoff/madtrim_pair.toml
 	signoff run signoff/madtrim_load.toml
@@ -31,7 +31,7 @@ layout: deps
 
 # Magic's extraction of each drawn cell in build/extracted, and a copy with the schematic's instance
 # names in build/extracted/named for benches that probe devices
-NAMED := madtrim_pair madtrim_load
+NAMED := madtrim_mirror
 extracted: layout
 	for cell in $(NAMED); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \

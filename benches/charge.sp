@@ -12,10 +12,10 @@ isample vref 0 pwl(0 0 50u 0 50.001u 4u 50.009u 4u 50.01u 0)
 .nodeset v(xdut.g)=0.13 v(xdut.gs)=0.33 v(xdut.d1)=0.42 v(xdut.d3)=0.44
 
 .control
-save v(vref) @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(vref) @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 option abstol=1e-14 vntol=1e-7 chgtol=1e-16
 tran 0.1u 400u 0 1u
-let icore = @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+let icore = @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 meas tran icore_before find icore at=49u
 if icore_before < 0.5e-9 | icore_before > 50e-9
   echo "charge: core current $&icore_before A before the step, not the reference's own"

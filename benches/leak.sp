@@ -7,7 +7,7 @@ cdec vdd 0 100p
 xdut vdd vref 0 sup sup sup sup sup 0 madtrim_bench
 
 .control
-save all @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+save all @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xstart.xkva.nsg13_lv_nmos[ids] @n.xdut.xcore.xstart.xkvb.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xstart.xcpa.nsg13_lv_nmos[ids] @n.xdut.xcore.xstart.xcpb.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xpd.xcl.nsg13_lv_nmos[ids] @n.xdut.xcore.xpd.xhba.nsg13_lv_pmos[ids]
@@ -15,7 +15,7 @@ save all @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xpd.xvpa.nsg13_lv_nmos[ids] @n.xdut.xcore.xpd.xvpc.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xstart.xrsa.nsg13_lv_nmos[ids] @n.xdut.xcore.xstart.xrsc.nsg13_lv_nmos[ids]
 op
-let icore = @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+let icore = @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 if icore < 0.5e-9 | icore > 50e-9
   echo "leak: core current $&icore A at the operating point, not the reference's own"
   quit 1

@@ -15,8 +15,8 @@ xdut63 vdd vref63 0 vdd vdd vdd vdd vdd vdd madtrim_bench
 
 * The sweep starts at the top, where the first operating point is easiest to find
 .control
-save v(vref0) v(vref31) v(vref63) @n.xdut0.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xdut31.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xdut63.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(vref0) v(vref31) v(vref63) @n.xdut0.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] @n.xdut31.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] @n.xdut63.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 dc vsup 1.32 0.8 -0.01
-wrdata line.txt v(vref0) v(vref31) v(vref63) @n.xdut0.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xdut31.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xdut63.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+wrdata line.txt v(vref0) v(vref31) v(vref63) @n.xdut0.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] @n.xdut31.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] @n.xdut63.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 .endc
 .end

@@ -21,14 +21,14 @@ vprobe3 d3f d3 dc 0 ac 0
 iprobe3 0 d3 dc 0 ac 0
 
 .control
-save v(d1) v(d1f) v(d2) v(d2m) v(d3) v(d3f) i(vprobe1) i(vprobe2) i(vprobe3) @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(d1) v(d1f) v(d2) v(d2m) v(d3) v(d3f) i(vprobe1) i(vprobe2) i(vprobe3) @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 set alive = 1
 
 * Every ac run solves its own operating point, and a solve can land on the low-current
 * point where an earlier one found the live point, so the core current is checked after
 * every run. Nodesets made the repeated solves worse.
 op
-let n1_na = @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]*1e9
+let n1_na = @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]*1e9
 echo "n1_na = $&n1_na"
 if n1_na < 0.5
   set alive = 0
@@ -38,7 +38,7 @@ end
 alter @vprobe1[acmag] = 1
 ac dec 20 1m 100meg
 let tv = -v(d1)/v(d1f)
-let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids][0])*1e9
 if n1_na < 0.5
   set alive = 0
 end
@@ -47,7 +47,7 @@ end
 alter @vprobe1[acmag] = 0
 alter @iprobe1[acmag] = 1
 ac dec 20 1m 100meg
-let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids][0])*1e9
 if n1_na < 0.5
   set alive = 0
 end
@@ -87,14 +87,14 @@ end
 alter @vprobe2[acmag] = 1
 ac lin 1 1m 1m
 let tv2 = -v(d2)/v(d2m)
-let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids])*1e9
 if n1_na < 0.5
   set alive = 0
 end
 alter @vprobe2[acmag] = 0
 alter @iprobe2[acmag] = 1
 ac lin 1 1m 1m
-let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids])*1e9
 if n1_na < 0.5
   set alive = 0
 end
@@ -115,14 +115,14 @@ alter @iprobe2[acmag] = 0
 alter @vprobe3[acmag] = 1
 ac dec 20 1m 100meg
 let tv3 = -v(d3)/v(d3f)
-let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids][0])*1e9
 if n1_na < 0.5
   set alive = 0
 end
 alter @vprobe3[acmag] = 0
 alter @iprobe3[acmag] = 1
 ac dec 20 1m 100meg
-let n1_na = real(@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids][0])*1e9
+let n1_na = real(@n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids][0])*1e9
 if n1_na < 0.5
   set alive = 0
 end

@@ -24,10 +24,10 @@ ecopy d2c 0 d2m 0 1
 vreturn d2c d2 0
 
 .control
-save v(decade) v(d2m) i(vreturn) @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(decade) v(d2m) i(vreturn) @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xmirror.xnc2.nsg13_lv_nmos[ids]
 op
-let in1 = @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+let in1 = @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 let in2 = @n.xdut.xcore.xmirror.xnc2.nsg13_lv_nmos[ids]
 echo "closed $&in2 $&in1"
 

@@ -46,7 +46,7 @@ WORKING_POINTS = {
 # Nets printed at a solved operating point, from which a sweep starts
 NETS = ["g", "gs", "d1", "d2", "d3", "x", "vbp", "vbpc", "vddi"]
 
-ICORE = "@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]"
+ICORE = "@n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]"
 
 # The load's current: the four output cascodes of the mirror
 ILOAD = "(" + " + ".join(f"@n.xdut.xcore.xmirror.xpc4{unit}.nsg13_lv_pmos[ids]"

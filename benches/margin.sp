@@ -10,7 +10,7 @@ xdut vdd vref 0 logic logic logic logic logic 0 madtrim_bench
 .control
 save all
 op
-let icore = @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+let icore = @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 echo "icore $&icore"
 
 * I_C and VREF at code 31, for their spread over seeds

@@ -9,7 +9,7 @@ xdut vdd vref 0 vdd vdd vdd vdd vdd 0 madtrim_bench
 
 .control
 op
-let icore = @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+let icore = @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 if icore < 0.5e-9 | icore > 50e-9
   echo "noise: core current $&icore A at the operating point, not the reference's own"
   quit 1

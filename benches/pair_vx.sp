@@ -20,11 +20,11 @@ xdut vdd vref 0 logic logic logic logic logic 0 madtrim_bench
 but ut 0 v = 8.617333e-5*(temper + 273.15)
 
 .control
-save v(xdut.x) v(xdut.d1) v(xdut.d2) v(ut) @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xmirror.xnc2.nsg13_lv_nmos[ids]
+save v(xdut.x) v(xdut.d1) v(xdut.d2) v(ut) @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] @n.xdut.xcore.xmirror.xnc2.nsg13_lv_nmos[ids]
 op
 
 * N1's branch current from its mirror unit, N2's from its cascode
-let n1_na = 1e9*@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+let n1_na = 1e9*@n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 let n2_na = 1e9*@n.xdut.xcore.xmirror.xnc2.nsg13_lv_nmos[ids]
 if n1_na < 0.5 | n1_na > 50 | n2_na < 0.5 | n2_na > 50
   echo "pair_vx: the core is not at its working point"

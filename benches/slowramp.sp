@@ -10,9 +10,9 @@ cdec vdd 0 100p
 xdut vdd vref 0 sup sup sup sup sup 0 madtrim_bench
 
 .control
-save v(vref) @n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(vref) @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 op
-echo "dc $&v(vref) $&@n.xdut.xcore.xmirror.xp2.nsg13_lv_pmos[ids]"
+echo "dc $&v(vref) $&@n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]"
 
 * A fresh start after the DC point, so that the transient carries nothing from its solve
 reset

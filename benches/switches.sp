@@ -35,9 +35,9 @@ xref63 vddr63 vrefr63 0 logic logic logic logic logic logic madtrim_bench_ref63
 
 .control
 save v(vref0) v(vrefr0) v(vref31) v(vrefr31) v(vref63) v(vrefr63)
-+ @n.xdut0.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xref0.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
-+ @n.xdut31.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xref31.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
-+ @n.xdut63.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xref63.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
++ @n.xdut0.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] @n.xref0.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
++ @n.xdut31.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] @n.xref31.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
++ @n.xdut63.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] @n.xref63.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 + @n.xdut31.xcore.xmirror.xpc4a.nsg13_lv_pmos[ids] @n.xdut31.xcore.xmirror.xpc4b.nsg13_lv_pmos[ids] @n.xdut31.xcore.xmirror.xpc4c.nsg13_lv_pmos[ids] @n.xdut31.xcore.xmirror.xpc4d.nsg13_lv_pmos[ids]
 + @n.xdut63.xcore.xmirror.xpc4a.nsg13_lv_pmos[ids] @n.xdut63.xcore.xmirror.xpc4b.nsg13_lv_pmos[ids] @n.xdut63.xcore.xmirror.xpc4c.nsg13_lv_pmos[ids] @n.xdut63.xcore.xmirror.xpc4d.nsg13_lv_pmos[ids]
 + v(vref63) v(vrefr63) v(xdut31.xcore.xload.t0) v(xdut31.xcore.xload.t1) v(xdut31.xcore.xload.t2) v(xdut31.xcore.xload.t3) v(xdut31.xcore.xload.t4) v(xdut31.xcore.xload.t5) v(xdut63.xcore.xload.t0) v(xdut63.xcore.xload.t1) v(xdut63.xcore.xload.t2) v(xdut63.xcore.xload.t3) v(xdut63.xcore.xload.t4) v(xdut63.xcore.xload.t5) v(xdut63.xcore.xload.t6) v(xref31.xcore.xload.t0) v(xref31.xcore.xload.t1) v(xref31.xcore.xload.t2) v(xref31.xcore.xload.t3) v(xref31.xcore.xload.t4) v(xref31.xcore.xload.t5) v(xref63.xcore.xload.t0) v(xref63.xcore.xload.t1) v(xref63.xcore.xload.t2) v(xref63.xcore.xload.t3) v(xref63.xcore.xload.t4) v(xref63.xcore.xload.t5) v(xref63.xcore.xload.t6)
@@ -111,12 +111,12 @@ op
 
 
 * Core current in all six
-let n1_na = 1e9*@n.xdut0.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
-let n1_na = (n1_na + 1e9*@n.xref0.xcore.xmirror.xp2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xref0.xcore.xmirror.xp2.nsg13_lv_pmos[ids]))/2
-let n1_na = (n1_na + 1e9*@n.xdut31.xcore.xmirror.xp2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xdut31.xcore.xmirror.xp2.nsg13_lv_pmos[ids]))/2
-let n1_na = (n1_na + 1e9*@n.xref31.xcore.xmirror.xp2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xref31.xcore.xmirror.xp2.nsg13_lv_pmos[ids]))/2
-let n1_na = (n1_na + 1e9*@n.xdut63.xcore.xmirror.xp2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xdut63.xcore.xmirror.xp2.nsg13_lv_pmos[ids]))/2
-let n1_na = (n1_na + 1e9*@n.xref63.xcore.xmirror.xp2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xref63.xcore.xmirror.xp2.nsg13_lv_pmos[ids]))/2
+let n1_na = 1e9*@n.xdut0.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
+let n1_na = (n1_na + 1e9*@n.xref0.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xref0.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]))/2
+let n1_na = (n1_na + 1e9*@n.xdut31.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xdut31.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]))/2
+let n1_na = (n1_na + 1e9*@n.xref31.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xref31.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]))/2
+let n1_na = (n1_na + 1e9*@n.xdut63.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xdut63.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]))/2
+let n1_na = (n1_na + 1e9*@n.xref63.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] - abs(n1_na - 1e9*@n.xref63.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]))/2
 echo "n1_min_na = $&n1_na"
 
 * Lowest VREF of all six

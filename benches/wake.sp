@@ -32,14 +32,14 @@ xpulse vddp vrefp pdps supp supp supp supp supp 0 madtrim_bench
 .nodeset v(xlong.g)=0.13 v(xlong.gs)=0.33 v(xlong.d1)=0.42 v(xlong.d3)=0.44
 
 .control
-save v(vrefl) v(vrefp) @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xlong.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+save v(vrefl) v(vrefp) @n.xpulse.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] @n.xlong.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 
 * DC point of the running reference, the value the pulse cases must settle to. The nodeset starts
 * it near the working point; a solve that falls back to a transient operating point fails
 * in the post.
 op
 let vref_dc = v(vrefp)
-let icore_dc = @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+let icore_dc = @n.xpulse.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 echo "dc $&vref_dc $&icore_dc"
 
 * The long case runs on a copy of its own, which with mismatch rests at its own VREF: its DC
@@ -47,7 +47,7 @@ echo "dc $&vref_dc $&icore_dc"
 alter @vpdl[pwl] = [ 0 0 1 0 ]
 op
 let vref_long = v(vrefl)
-let icore_long = @n.xlong.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+let icore_long = @n.xlong.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 echo "casedc long $&vref_long $&icore_long"
 alter @vpdl[pwl] = [ 0 {vdd} 10u {vdd} 11u 0 ]
 
@@ -56,7 +56,7 @@ alter @vpdl[pwl] = [ 0 {vdd} 10u {vdd} 11u 0 ]
 * unit's current shows the kick's peak in units of I_C.
 reset
 save v(vrefl) v(vrefp) v(xlong.xcore.xstart.kick) v(xpulse.xcore.xstart.kick)
-+ @n.xlong.xcore.xmirror.xp2.nsg13_lv_pmos[ids] @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
++ @n.xlong.xcore.xmirror.xpc2.nsg13_lv_pmos[ids] @n.xpulse.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 
 * Tighter absolute tolerances suit nanoamp branches, and without them ngspice stops on the
 * PD edges with a timestep too small. They are set after the DC point, which with them can
@@ -69,7 +69,7 @@ wrdata long.txt v(vrefl)
 echo "case long long.txt 11e-6"
 wrdata long_kick.txt v(xlong.xcore.xstart.kick)
 echo "kick long long_kick.txt 11e-6"
-wrdata long_mirror.txt @n.xlong.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+wrdata long_mirror.txt @n.xlong.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 echo "mirror long long_mirror.txt 11e-6"
 
 * 10 us pulse, released at 61 us
@@ -79,7 +79,7 @@ wrdata p10us.txt v(vrefp)
 echo "case p10us p10us.txt 61e-6"
 wrdata p10us_kick.txt v(xpulse.xcore.xstart.kick)
 echo "kick p10us p10us_kick.txt 61e-6"
-wrdata p10us_mirror.txt @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+wrdata p10us_mirror.txt @n.xpulse.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 echo "mirror p10us p10us_mirror.txt 61e-6"
 
 * 1 ms pulse, released at 1.051 ms
@@ -89,7 +89,7 @@ wrdata p1ms.txt v(vrefp)
 echo "case p1ms p1ms.txt 1.051e-3"
 wrdata p1ms_kick.txt v(xpulse.xcore.xstart.kick)
 echo "kick p1ms p1ms_kick.txt 1.051e-3"
-wrdata p1ms_mirror.txt @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+wrdata p1ms_mirror.txt @n.xpulse.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 echo "mirror p1ms p1ms_mirror.txt 1.051e-3"
 
 * 100 ms pulse, released at 100.051 ms; steps of at most 10 us keep the run short. A breakpoint
@@ -101,7 +101,7 @@ wrdata p100ms.txt v(vrefp)
 echo "case p100ms p100ms.txt 100.051e-3"
 wrdata p100ms_kick.txt v(xpulse.xcore.xstart.kick)
 echo "kick p100ms p100ms_kick.txt 100.051e-3"
-wrdata p100ms_mirror.txt @n.xpulse.xcore.xmirror.xp2.nsg13_lv_pmos[ids]
+wrdata p100ms_mirror.txt @n.xpulse.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 echo "mirror p100ms p100ms_mirror.txt 100.051e-3"
 .endc
 .end

@@ -13,7 +13,7 @@ CASCODE = {"w": "1u", "l": "2u", "ng": 1, "kind": "pmos"}
 N3_CASCODE = {"w": "0.6u", "l": "2u", "ng": 1, "kind": "pmos"}
 BIAS_CASCODE = {"w": "2u", "l": "2u", "ng": 1, "kind": "pmos"}
 BIAS_DIODE = {"w": "1u", "l": "20u", "ng": 1, "kind": "pmos"}
-N2_CASCODE = {"w": "4u", "l": "4u", "ng": 2}
+N2_CASCODE = {"w": "4u", "l": "4u", "ng": 1}
 SINK = {"w": "1u", "l": "10u", "ng": 2}
 SINK_FINGER = {"w": "0.5u", "l": "10u", "ng": 1}
 

@@ -300,9 +300,9 @@ def match(schematic, extracted):
     for device, (_, picked) in zip(schematic.devices, taken):
         mapping[device.name] = [extracted.devices[index].name for index in picked]
 
-    # Leftovers must be shorted dummies
+    # Leftovers must be shorted dummies: drain, gate and source on one net (a PMOS's well is VDD)
     for index, candidate in enumerate(extracted.devices):
-        if index not in used and len(set(candidate.nodes)) != 1:
+        if index not in used and len(set(candidate.nodes[:3])) != 1:
             raise NamesError(f"extracted {candidate.describe()} has no schematic device")
     return mapping
 

@@ -7,7 +7,7 @@
 * for which 0.23 to 0.38 V of V_SG leaves no room
 xp1 VBP VBP VDDI VDD sg13_lv_pmos w=2u l=10u ng=2
 * N2 cascode, long against DIBL; gate on D3, so N2's drain sits with N3's at any supply
-xnc2 VBP D3 D2 VSS sg13_lv_nmos w=4u l=4u ng=2
+xnc2 VBP D3 D2 VSS sg13_lv_nmos w=4u l=4u
 
 * N1 branch, cascode 1/2 um
 xp2 S2 VBP VDDI VDD sg13_lv_pmos w=2u l=10u ng=2

@@ -95,3 +95,14 @@ def test_command_line(tmp_path):
     assert names.main([schematic, str(CASES / "names_swapped.spice"), str(tmp_path / "no.spice")]) == 1
     assert not (tmp_path / "no.spice").exists()
     assert names.main([schematic, str(tmp_path / "absent.spice"), str(out)]) == 1
+
+
+def test_pmos_dummy_on_its_well():
+    lines = read("names_extracted.spice").splitlines()
+    dummy = "X12 VSS VSS VSS VDD sg13_lv_pmos ad=0.19p pd=2.38u as=0 ps=0 w=1u l=4u pre_layout=0"
+    text, _ = names.rename(read("names_schematic.spice"), "\n".join(lines[:-1] + [dummy, lines[-1]]) + "\n")
+    assert dummy in text.splitlines()
+
+    stray = dummy.replace("X12 VSS VSS VSS", "X12 A VSS VSS")
+    with pytest.raises(names.NamesError, match="X12"):
+        names.rename(read("names_schematic.spice"), "\n".join(lines[:-1] + [stray, lines[-1]]) + "\n")
