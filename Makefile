@@ -27,11 +27,13 @@ deps:
 layout: deps
 	$(KLAYOUT) -r layout/madtrim_core.py
 	$(KLAYOUT) -r layout/madtrim_mirror.py
-	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds build/gds/madtrim_mirror.gds
+	$(KLAYOUT) -r layout/madtrim_pd.py
+	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds build/gds/madtrim_mirror.gds \
+	  build/gds/madtrim_pd.gds
 
 # Magic's extraction of each drawn cell in build/extracted, and a copy with the schematic's instance
 # names in build/extracted/named for benches that probe devices
-NAMED := madtrim_mirror
+NAMED := madtrim_mirror madtrim_pd
 extracted: layout
 	for cell in $(NAMED); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \

@@ -1,0 +1,65 @@
+# Draws madtrim_pd with the kit's PCells (run by `make layout`)
+from pathlib import Path
+
+import klayout.db as db
+
+from layout.rows import Device, Drawing, Row, Tap, WellTap, build, RING
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def nmos(w, l):
+    return {"w": w, "l": l, "ng": 1}
+
+
+def pmos(w, l):
+    return {"w": w, "l": l, "ng": 1, "kind": "pmos"}
+
+
+SWITCH = nmos("0.15u", "0.13u")
+CLAMP = nmos("0.3u", "0.13u")
+
+PORTS = ["VDD", "PD", "PDB", "VDDI", "VBPC", "VBP", "BS", "VREF", "VSS"]
+INNER = ["HBM", "VPM"]
+
+
+def power_down():
+    drawing = Drawing("madtrim_pd")
+
+    # PMOS: inverter, header, VBP hold with its holder, VPM hold
+    upper = Row([Device(pmos("0.15u", "2u"), "VDD", "PD", "PDB"),
+                 Device(pmos("0.3u", "0.5u"), "VDD", "PD", "VDDI"),
+                 Device(pmos("0.15u", "0.5u"), "VDD", "PDB", "HBM"),
+                 Device(pmos("0.15u", "0.13u"), "HBM", "PDB", "VBP", abut=True)],
+                down=["VDD", "PDB", "VDDI", "HBM", "VBP"])
+    lower = Row([Device(pmos("0.15u", "2u"), "HBM", "PD", "VSS"),
+                 Device(pmos("0.15u", "0.13u"), "VDDI", "PD", "VPM")],
+                down=["HBM", "VSS", "VDDI", "VPM"])
+
+    # NMOS stacks, each drawn from VSS: inverter, VDDI discharge, VREF pull-down; then the
+    # bias-sink switch and the VBPC clamp
+    stacks = Row([Device(SWITCH, "VSS", "PD", "INM"), Device(SWITCH, "INM", "PD", "PDB", abut=True),
+                  Device(SWITCH, "VSS", "PD", "DDM"), Device(SWITCH, "DDM", "PD", "VDDI", abut=True),
+                  Device(SWITCH, "VSS", "PD", "VPL"), Device(SWITCH, "VPL", "PD", "VPM", abut=True),
+                  Device(SWITCH, "VPM", "PD", "VREF", abut=True)],
+                 up=["VSS", "PDB", "VDDI", "VPM", "VREF"])
+    switches = Row([Device(SWITCH, "VSS", "PDB", "BS"), Device(CLAMP, "VBPC", "PD", "VDDI")],
+                   down=["VSS", "BS", "VBPC", "VDDI"])
+
+    stack = [Tap(), WellTap(), upper, lower, WellTap(), Tap(), stacks, switches, Tap()]
+    columns = {net: RING + 0.6 + 0.9 * offset for offset, net in enumerate([*PORTS[:-1], *INNER])}
+    return build(drawing, stack, columns, PORTS)
+
+
+def main():
+    out = ROOT / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    drawing, width, height = power_down()
+    path = out / f"{drawing.name}.gds"
+    drawing.layout.write(str(path), options)
+    print(f"{path}: {width:.2f} x {height:.2f} um")
+
+
+main()
