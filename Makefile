@@ -22,14 +22,15 @@ signoff: deps extracted
 deps:
 	@$(PYTHON) -c "import pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
-# Drawn core: GDS of madtrim_pair and madtrim_load in build/gds, then LU.b and the wide-metal
-# spacing rules on both
+# Every drawn block and the macro that places them in build/gds, then LU.b and the wide-metal
+# spacing rules on each
 layout: deps
 	$(KLAYOUT) -r layout/madtrim_core.py
 	$(KLAYOUT) -r layout/madtrim_mirror.py
 	$(KLAYOUT) -r layout/madtrim_pd.py
+	$(KLAYOUT) -r layout/madtrim.py
 	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds build/gds/madtrim_mirror.gds \
-	  build/gds/madtrim_pd.gds
+	  build/gds/madtrim_pd.gds build/gds/madtrim.gds
 
 # Magic's extraction of each drawn cell in build/extracted, and a copy with the schematic's instance
 # names in build/extracted/named for benches that probe devices

@@ -1,5 +1,6 @@
 * Madtrim under test: pins through 1 kohm, 2 pF of the kit's MIM on VREF, estimated wiring
 .include spice/madtrim.spice
+.include benches/pins.spice
 
 .subckt madtrim_bench VDD VREF PDIN B0 B1 B2 B3 B4 B5
 xpins PDIN B0 B1 B2 B3 B4 B5 PD T0 T1 T2 T3 T4 T5 madtrim_pins
@@ -23,16 +24,6 @@ xcore VDD 0 VREF PD T0 T1 T2 T3 T4 T5 VDDI VBP VBPC G GS X D1 D1 D2 D2 D3 D3 mad
 xwiring VDDI VBP VBPC G GS X D1 D2 D3 VREF madtrim_wiring
 .ends madtrim_bench_bare
 
-* PD and the six trim pins, each driven through 1 kohm
-.subckt madtrim_pins PDIN B0 B1 B2 B3 B4 B5 PD T0 T1 T2 T3 T4 T5
-rpd PDIN PD 1k
-rt0 B0 T0 1k
-rt1 B1 T1 1k
-rt2 B2 T2 1k
-rt3 B3 T3 1k
-rt4 B4 T4 1k
-rt5 B5 T5 1k
-.ends madtrim_pins
 
 * Estimated wiring between the blocks, which no extraction holds yet: 2 fF on a short local
 * net, 5 fF on the pair gates and 10 fF on the long nets. The drawn cells' own wiring comes

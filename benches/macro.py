@@ -1,7 +1,9 @@
 """The whole macro in the decks of a command bench: netlist, code decoder and sweeps."""
 import os
+import re
 import subprocess
 import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 from benches.measure import MeasureError, check_operating_point, check_transient
@@ -11,6 +13,7 @@ from madtrim.trim import N_CODES
 BENCHES = Path(__file__).resolve().parent
 LIMITS = BENCHES.parent / "signoff" / "madtrim.limits.toml"
 HARNESS = BENCHES / "harness.spice"
+MACRO_HARNESS = BENCHES / "harness_macro.spice"
 TEMPLATES = BENCHES / "templates"
 TEMP_STEP = 10.0
 
@@ -32,8 +35,8 @@ def template(name):
     return (TEMPLATES / f"{name}.sp").read_text()
 
 
-NODESET = ".nodeset v(xdut.g)={g} v(xdut.gs)={gs} v(xdut.d1)={d1} v(xdut.d3)={d3} " \
-          "v(xdut.vbp)={vbp} v(xdut.vbpc)={vbpc}"
+NODESET = ".nodeset v({at}g)={g} v({at}gs)={gs} v({at}d1)={d1} v({at}d3)={d3} " \
+          "v({at}vbp)={vbp} v({at}vbpc)={vbpc}"
 
 # The working point of each process at code 31: G, GS, D1, D3, and VBP and VBPC below VDD. The
 # typical one at slow_cold led one seed's DC solve to a false state at 2.6 nA.
@@ -47,6 +50,12 @@ WORKING_POINTS = {
 NETS = ["g", "gs", "d1", "d2", "d3", "x", "vbp", "vbpc", "vddi"]
 
 ICORE = "@n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]"
+
+# What the decks instantiate: the blocks in madtrim_core with estimated wiring between them, or
+# the drawn macro as one extracted cell, whose nets sit one level down and whose devices have
+# Magic's names
+View = namedtuple("View", "harness bench prefix icore")
+CORE = View(HARNESS, "madtrim_bench", "xdut.", ICORE)
 
 # The load's current: the four output cascodes of the mirror
 ILOAD = "(" + " + ".join(f"@n.xdut.xcore.xmirror.xpc4{unit}.nsg13_lv_pmos[ids]"
@@ -67,12 +76,54 @@ GRID_VECTORS = {"icore": ICORE, "iload": ILOAD}
 SAVES = {"iload": " ".join(part.strip(" ()") for part in ILOAD.split("+"))}
 
 
-def circuit(pins, vdd, nodeset_line, position=0, pd="0", bench="madtrim_bench"):
+def netlist_lines(path, seen=None):
+    """The lines of a netlist and of every file it includes."""
+    path, seen = Path(path), seen if seen is not None else set()
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SystemExit(f"netlist {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        include = re.match(r"\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", line, re.I)
+        if include:
+            target = Path(include.group(1))
+            if not target.is_absolute() and not target.exists():
+                target = path.parent / target
+            lines += netlist_lines(target, seen) if target.exists() else []
+        else:
+            lines.append(line)
+    return lines
+
+
+def macro_view(netlist):
+    """The drawn macro's view, its core current read at N1's cascode: the extracted PMOS of the
+    macro with its gate on vbpc and its drain and source on d1 and the mirror's node s2."""
+    inside, found = False, []
+    for line in netlist_lines(netlist):
+        words = line.lower().split()
+        if words[:2] == [".subckt", "madtrim"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) > 5 and words[5] == "sg13_lv_pmos" and words[2] == "vbpc" \
+                and {words[1], words[3]} == {"d1", "xcore_xmirror_s2"}:
+            found.append(words[0])
+    if len(found) != 1:
+        raise SystemExit(f"{netlist}: {len(found)} devices of the macro fit N1's cascode, expected one")
+    return View(MACRO_HARNESS, "madtrim_bench_macro", "xdut.xmacro.",
+                f"@n.xdut.xmacro.{found[0]}.nsg13_lv_pmos[ids]")
+
+
+def circuit(pins, vdd, nodeset_line, position=0, pd="0", bench=None, view=CORE):
     """The macro of this corner and sample in its harness, its TRIM pins driven by `pins` and
     PD by the source value `pd`."""
     return template("circuit").format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        harness=HARNESS, vdd=vdd, pd=pd, position=position, pins=pins, bench=bench,
+        harness=view.harness, vdd=vdd, pd=pd, position=position, pins=pins, bench=bench or view.bench,
         nodeset=nodeset_line)
 
 
@@ -95,24 +146,26 @@ def decoder(vdd):
     return "\n".join(lines)
 
 
-def start_nodeset(vdd):
+def start_nodeset(vdd, view=CORE):
     """The fixed start near the working point of the run's process (tt for a crossing such as
     sf), for a supply of vdd."""
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
     g, gs, d1, d3, vbp, vbpc = WORKING_POINTS.get(process, WORKING_POINTS["tt"])
-    return NODESET.format(g=g, gs=gs, d1=d1, d3=d3, vbp=f"{vdd - vbp:.3f}", vbpc=f"{vdd - vbpc:.3f}")
+    return NODESET.format(at=view.prefix, g=g, gs=gs, d1=d1, d3=d3, vbp=f"{vdd - vbp:.3f}",
+                          vbpc=f"{vdd - vbpc:.3f}")
 
 
-def grid_deck(circuit, temps, vectors, start_step=FIRST_STEP):
+def grid_deck(circuit, temps, vectors, start_step=FIRST_STEP, view=CORE):
     """A grid deck over temps (in sweep order) that prints idx, vref and the named vectors."""
     unknown = [name for name in vectors if name not in GRID_VECTORS]
     if unknown:
         raise ValueError(f"no grid vector {unknown}")
+    probes = dict(GRID_VECTORS, icore=view.icore)
     return template("grid").format(
         circuit=circuit, start=start_step * SUBSTEPS, stop=(start_step + N_CODES) * SUBSTEPS,
         temp_first=temps[0], temp_last=temps[-1], temp_step=temps[1] - temps[0],
-        saves=" ".join(SAVES.get(name, GRID_VECTORS[name]) for name in vectors),
-        echoes="\n".join(f'let {name} = {GRID_VECTORS[name]}\necho "grid {name} $&{name}"'
+        saves=" ".join(SAVES.get(name, probes[name]) for name in vectors),
+        echoes="\n".join(f'let {name} = {probes[name]}\necho "grid {name} $&{name}"'
                           for name in vectors))
 
 
@@ -164,7 +217,7 @@ def by_temperature(values, order, temps):
     return [values[order.index(temp)] for temp in temps]
 
 
-def code_grid(run_dir, bench, extra=()):
+def code_grid(run_dir, bench, extra=(), view=CORE):
     """Reading noise at mid-code, then every code at every temperature on the macro of this
     corner and sample. Returns the rms reading noise, the temperatures and the grid's tables
     {kind: {code: [value per temperature]}} for vref, icore and the extra kinds."""
@@ -172,22 +225,22 @@ def code_grid(run_dir, bench, extra=()):
     temps, order = corner_temps()
     pins = decoder(vdd)
     position = FIRST_STEP * SUBSTEPS
-    start = start_nodeset(vdd)
+    start = start_nodeset(vdd, view)
 
-    nets = "\n".join(f'echo "opnet {net} $&v(xdut.{net})"' for net in NETS)
+    nets = "\n".join(f'echo "opnet {net} $&v({view.prefix}{net})"' for net in NETS)
     noise_out = run_deck(run_dir, "noise", template("noise").format(
-        circuit=circuit(pins, vdd, start, position), icore=ICORE, nets=nets), bench)
+        circuit=circuit(pins, vdd, start, position, view=view), icore=view.icore, nets=nets), bench)
     reading_noise = parse_noise(noise_out)
-    solved = nodeset(op_values(noise_out, NETS))
+    solved = nodeset(op_values(noise_out, NETS), view.prefix)
 
     # Should the sweep's operating point fall back to a transient one, the sweep is solved
     # once more from the fixed start instead; a second fallback fails
     vectors = ("icore",) + tuple(extra)
     grid_out, refusal = try_deck(run_dir, "grid", grid_deck(
-        circuit(pins, vdd, solved, position), order, vectors), bench)
+        circuit(pins, vdd, solved, position, view=view), order, vectors, view=view), bench)
     if refusal:
         grid_out = run_deck(run_dir, "grid_again", grid_deck(
-            circuit(pins, vdd, start, position), order, vectors), bench)
+            circuit(pins, vdd, start, position, view=view), order, vectors, view=view), bench)
     tables = parse_grid_tables(grid_out, order, SUBSTEPS, FIRST_STEP, vectors)
     tables = {kind: {code: by_temperature(values, order, temps) for code, values in table.items()}
               for kind, table in tables.items()}

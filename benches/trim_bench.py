@@ -1,8 +1,10 @@
-"""Trim bench: the production trim procedure on the whole circuit, then the box TC."""
+"""Trim bench: the production trim procedure on the whole circuit, then the box TC. With
+--macro it runs on the drawn macro's extraction, one cell named madtrim."""
 import os
+import sys
 from pathlib import Path
 
-from benches.macro import MID_CODE, code_grid, tc_limit
+from benches.macro import CORE, MID_CODE, code_grid, macro_view, tc_limit
 from benches.sweep import noisy_readings
 from madtrim.trim import TrimError, box_tc_ppm, choose_code
 
@@ -12,8 +14,11 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     seed = os.environ["SIGNOFF_SEED"]
     limit = tc_limit()
+    if sys.argv[1:] not in ([], ["--macro"]):
+        raise SystemExit(f"trim: unknown arguments {sys.argv[1:]}")
+    view = macro_view(os.environ["SIGNOFF_NETLIST"]) if sys.argv[1:] == ["--macro"] else CORE
     try:
-        reading_noise, temps, tables = code_grid(run_dir, "trim")
+        reading_noise, temps, tables = code_grid(run_dir, "trim", view=view)
         curves = tables["vref"]
 
         # The tester's readings at the coldest and the hottest temperature, each with its own
