@@ -18,6 +18,7 @@ signoff: deps layout
 	signoff run $(CONFIG)
 	signoff run signoff/madtrim_pair.toml
 	signoff run signoff/madtrim_load.toml
+	signoff run signoff/madtrim_startup.toml
 
 deps:
 	@$(PYTHON) -c "import pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
@@ -27,7 +28,9 @@ deps:
 layout: deps
 	$(KLAYOUT) -r layout/madtrim_core.py
 	$(KLAYOUT) -r layout/madtrim_mirror.py
-	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds build/gds/madtrim_mirror.gds
+	$(KLAYOUT) -r layout/madtrim_startup.py
+	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds build/gds/madtrim_mirror.gds \
+	  build/gds/madtrim_startup.gds
 
 # Magic's extraction of each drawn cell in build/extracted, and a copy with the schematic's instance
 # names in build/extracted/named for benches that probe devices

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["madtrim_pair", "madtrim_load", "madtrim_mirror"]
+CELLS = ["madtrim_pair", "madtrim_load", "madtrim_mirror", "madtrim_startup"]
 PIXELS = 800
 
 
