@@ -13,28 +13,29 @@ run: deps extracted
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration: the whole macro, then each drawn cell alone
+# Every configuration: the whole circuit, each drawn block alone and the drawn macro
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: deps extracted
-	signoff run $(CONFIG)
-	signoff run signoff/madtrim_pair.toml
-	signoff run signoff/madtrim_load.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 deps:
 	@$(PYTHON) -c "import pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+
+DRAWN := madtrim_pair madtrim_load madtrim_mirror madtrim_startup madtrim_pd
 
 # Every drawn block and the macro that places them in build/gds, then LU.b and the wide-metal
 # spacing rules on each
 layout: deps
 	$(KLAYOUT) -r layout/madtrim_core.py
 	$(KLAYOUT) -r layout/madtrim_mirror.py
+	$(KLAYOUT) -r layout/madtrim_startup.py
 	$(KLAYOUT) -r layout/madtrim_pd.py
 	$(KLAYOUT) -r layout/madtrim.py
-	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds build/gds/madtrim_mirror.gds \
-	  build/gds/madtrim_pd.gds build/gds/madtrim.gds
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds) build/gds/madtrim.gds
 
 # Magic's extraction of each drawn cell in build/extracted, and a copy with the schematic's instance
 # names in build/extracted/named for benches that probe devices
-NAMED := madtrim_mirror madtrim_pd
+NAMED := madtrim_mirror madtrim_startup madtrim_pd
 extracted: layout
 	for cell in $(NAMED); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
