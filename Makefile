@@ -18,15 +18,17 @@ signoff: deps layout
 	signoff run $(CONFIG)
 	signoff run signoff/madtrim_pair.toml
 	signoff run signoff/madtrim_load.toml
+	signoff run signoff/madtrim_shift.toml
 
 deps:
 	@$(PYTHON) -c "import pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
-# Drawn core: GDS of madtrim_pair and madtrim_load in build/gds, then LU.b and the wide-metal
-# spacing rules on both
+# Drawn blocks: GDS of madtrim_pair, madtrim_load and madtrim_shift in build/gds, then LU.b and
+# the wide-metal spacing rules on each
 layout: deps
 	$(KLAYOUT) -r layout/madtrim_core.py
-	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds
+	$(KLAYOUT) -r layout/madtrim_shift.py
+	$(PYTHON) layout/rules.py build/gds/madtrim_pair.gds build/gds/madtrim_load.gds build/gds/madtrim_shift.gds
 
 # The layout pictures in doc/
 pictures: layout

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["madtrim_pair", "madtrim_load"]
+CELLS = ["madtrim_pair", "madtrim_load", "madtrim_shift"]
 PIXELS = 800
 
 

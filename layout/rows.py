@@ -371,3 +371,62 @@ def build(drawing, stack, columns, ports):
                 raise LayoutError(f"{name}: port {net} is not on any track")
             drawing.label(METAL2, net, (entries[0][1] + entries[0][2]) / 2, entries[0][0])
     return drawing, width, height
+
+
+# MIM capacitors beside the rows: the layers above Metal3 and their sizes in um
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOP_VIA = 0.42
+TOP_VIA_METAL5 = 0.1    # TV1.c
+TOP_VIA_TOPMETAL1 = 0.42  # TV1.d
+STRAP = 1.64            # TopMetal1 minimum width
+VIA_PAD = 0.39          # Metal2 to Metal5 around a 0.19 um via, an endcap on every side
+PLATE_RIM = 0.6         # the cmim PCell's Metal5 beyond its MIM
+
+
+def widen(drawing, width, height, extra):
+    """Extends the substrate-tie ring of a built drawing `extra` um to the right and returns the new width.
+
+    The old right side stays, as a tie between the rows and what is drawn beside them.
+    """
+    new = width + extra
+    bar = drawing.pcell("ptap1", {"w": f"{extra - RING_GAP:.3f}u", "l": f"{RING}u"})
+    for y in (0, height - RING):
+        drawing.place(bar, width + RING_GAP, y)
+        drawing.box(METAL1, width - RING, y + 0.08, width + RING_GAP + RING, y + RING - 0.08)
+    side = drawing.pcell("ptap1", {"w": f"{RING}u", "l": f"{height - 2 * (RING + RING_GAP):.3f}u"})
+    drawing.place(side, new - RING, RING + RING_GAP)
+    drawing.box(METAL1, new - RING + 0.08, RING - 0.3, new - 0.08, RING + RING_GAP + 0.4)
+    drawing.box(METAL1, new - RING + 0.08, height - RING + 0.3, new - 0.08, height - RING - RING_GAP - 0.4)
+    return new
+
+
+def mim(drawing, side, x, y):
+    """A square cmim with its MIM's lower left corner at (x, y); returns the MIM's box."""
+    drawing.place(drawing.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}), x, y)
+    return db.DBox(x, y, x + side, y + side)
+
+
+def top_plate(drawing, plate, x, y):
+    """TopMetal1 from the middle of a MIM's top plate to a via stack down to Metal3 at (x, y)."""
+    end = x - TOP_VIA / 2 - TOP_VIA_TOPMETAL1 if x < plate.center().x else x + TOP_VIA / 2 + TOP_VIA_TOPMETAL1
+    drawing.box(TOPMETAL1, end, y - STRAP / 2, plate.center().x, y + STRAP / 2)
+    drawing.square(TOPVIA1, x, y, TOP_VIA)
+    drawing.square(METAL5, x, y, TOP_VIA + 2 * TOP_VIA_METAL5)
+    for via, metal in ((VIA4, METAL4), (VIA3, METAL3)):
+        drawing.square(via, x, y, VIA)
+        drawing.square(metal, x, y, VIA_PAD)
+
+
+def bottom_plate(drawing, plate, x, y):
+    """Metal5 from a MIM's bottom plate to a via stack down to Metal1 at (x, y), on a tie."""
+    edge = plate.bottom - PLATE_RIM if y < plate.bottom else plate.top + PLATE_RIM
+    lower, upper = sorted((y, edge))
+    drawing.box(METAL5, x - VIA_PAD / 2, lower - VIA_PAD / 2, x + VIA_PAD / 2, upper + VIA_PAD / 2)
+    for via, metal in ((VIA4, METAL4), (VIA3, METAL3), (VIA2, METAL2), (VIA1, METAL1)):
+        drawing.square(via, x, y, VIA)
+        drawing.square(metal, x, y, VIA_PAD)
