@@ -21,12 +21,13 @@ signoff: deps extracted
 deps:
 	@$(PYTHON) -c "import pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
-DRAWN := madtrim_pair madtrim_load madtrim_mirror madtrim_startup madtrim_pd
+DRAWN := madtrim_pair madtrim_load madtrim_shift madtrim_mirror madtrim_startup madtrim_pd
 
 # Every drawn block and the macro that places them in build/gds, then LU.b and the wide-metal
 # spacing rules on each
 layout: deps
 	$(KLAYOUT) -r layout/madtrim_core.py
+	$(KLAYOUT) -r layout/madtrim_shift.py
 	$(KLAYOUT) -r layout/madtrim_mirror.py
 	$(KLAYOUT) -r layout/madtrim_startup.py
 	$(KLAYOUT) -r layout/madtrim_pd.py
@@ -35,7 +36,7 @@ layout: deps
 
 # Magic's extraction of each drawn cell in build/extracted, and a copy with the schematic's instance
 # names in build/extracted/named for benches that probe devices
-NAMED := madtrim_mirror madtrim_startup madtrim_pd
+NAMED := madtrim_shift madtrim_mirror madtrim_startup madtrim_pd
 extracted: layout
 	for cell in $(NAMED); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \

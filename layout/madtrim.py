@@ -160,6 +160,7 @@ def main():
     # VSS rails over the tie bars of the blocks that face the channel; they, and the VSS track,
     # end on the macro's tie ring
     vss_y = base + tracks["VSS"][0]
+    vias = db.Region(top.begin_shapes_rec(layout.layer(*VIA1)))
     for edge, inward in ((base, -1), (base + channel, 1)):
         rail_y = edge + inward * RING / 2
         box(METAL2, 0, rail_y - RAIL / 2, width, rail_y + RAIL / 2)
@@ -167,7 +168,10 @@ def main():
             if (row == 0) != (inward < 0):
                 continue
             for number in range(int((block_width - 2 * RING) // RAIL_VIA_PITCH) + 1):
-                square(VIA1, x + RING + number * RAIL_VIA_PITCH, rail_y, VIA)
+                via = db.DBox(-VIA / 2, -VIA / 2, VIA / 2, VIA / 2).moved(x + RING + number * RAIL_VIA_PITCH, rail_y)
+                if not vias.interacting(db.Region(via.enlarged(0.3, 0.3).to_itype(layout.dbu))).is_empty():
+                    continue
+                square(VIA1, via.center().x, via.center().y, VIA)
 
     # substrate-tie ring of the macro, on VSS through the rails' ends
     side = height - 2 * (RING + RING_GAP)
