@@ -53,7 +53,9 @@ if n1_na < 0.5
 end
 alter @iprobe1[acmag] = 0
 
-* Phase margin at the first fall through unity gain
+* Phase margin at the first fall through unity gain, as the distance of the loop's phase there
+* from -180 or +180 degrees, whichever is nearer: with D3's MIM left out the N3 loop's phase
+* reaches +178 degrees, which 180 + phase would read as a margin of 358
 let ti = (1 + i(vprobe1))/(-i(vprobe1))
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(t)
@@ -65,7 +67,7 @@ let ugf = -1
 let phu = -180
 meas ac ugf when tmag=1 fall=1
 meas ac phu find tph at=ugf
-let pm = 180 + phu
+let pm = 180 - abs(phu)
 echo "ugf_hz = $&ugf"
 set crossed = 1
 if ugf < 0
@@ -136,7 +138,7 @@ let ugf3 = -1
 let phu3 = -180
 meas ac ugf3 when tmag3=1 fall=1
 meas ac phu3 find tph3 at=ugf3
-let pm3 = 180 + phu3
+let pm3 = 180 - abs(phu3)
 echo "ugf3_hz = $&ugf3"
 if $alive = 1
   if ugf3 > 0
