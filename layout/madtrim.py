@@ -11,8 +11,8 @@ GDS = ROOT / "build" / "gds"
 
 # Blocks left to right: the lower row with its pins up, the upper row mirrored with its pins down,
 # both onto one routing channel between them
-LOWER = ["madtrim_pair", "madtrim_shift", "madtrim_load"]
-UPPER = ["madtrim_mirror", "madtrim_startup", "madtrim_pd"]
+LOWER = ["madtrim_pair", "madtrim_mirror", "madtrim_startup"]
+UPPER = ["madtrim_shift", "madtrim_pd", "madtrim_load"]
 UPPER_STEPS = 40
 
 # Macro pins: the net's channel track runs out to this edge
