@@ -19,8 +19,8 @@ def pmos(w, l):
 SWITCH = nmos("0.15u", "0.13u")
 CLAMP = nmos("0.3u", "0.13u")
 
-PORTS = ["VDD", "PD", "PDB", "VDDI", "VBPC", "VBP", "BS", "VREF", "VSS"]
-INNER = ["HBM", "VPM"]
+PORTS = ["VDD", "PD", "PDB", "VDDI", "VBPC", "VBP", "BS", "VREF", "D3", "VSS"]
+INNER = ["HBM", "VPM", "D3M"]
 
 
 def power_down():
@@ -33,18 +33,20 @@ def power_down():
                  Device(pmos("0.15u", "0.13u"), "HBM", "PDB", "VBP", abut=True)],
                 down=["VDD", "PDB", "VDDI", "HBM", "VBP"])
     lower = Row([Device(pmos("0.15u", "2u"), "HBM", "PD", "VSS"),
-                 Device(pmos("0.15u", "0.13u"), "VDDI", "PD", "VPM")],
-                down=["HBM", "VSS", "VDDI", "VPM"])
+                 Device(pmos("0.15u", "0.13u"), "VDDI", "PD", "VPM"),
+                 Device(pmos("0.15u", "0.13u"), "VDDI", "PD", "D3M")],
+                down=["HBM", "VSS", "VDDI", "VPM", "D3M"])
 
     # NMOS stacks, each drawn from VSS: inverter, VDDI discharge, VREF pull-down; then the
-    # bias-sink switch and the VBPC clamp
+    # bias-sink switch, the VBPC clamp and the D3 discharge
     stacks = Row([Device(SWITCH, "VSS", "PD", "INM"), Device(SWITCH, "INM", "PD", "PDB", abut=True),
                   Device(SWITCH, "VSS", "PD", "DDM"), Device(SWITCH, "DDM", "PD", "VDDI", abut=True),
                   Device(SWITCH, "VSS", "PD", "VPL"), Device(SWITCH, "VPL", "PD", "VPM", abut=True),
                   Device(SWITCH, "VPM", "PD", "VREF", abut=True)],
                  up=["VSS", "PDB", "VDDI", "VPM", "VREF"])
-    switches = Row([Device(SWITCH, "VSS", "PDB", "BS"), Device(CLAMP, "VBPC", "PD", "VDDI")],
-                   down=["VSS", "BS", "VBPC", "VDDI"])
+    switches = Row([Device(SWITCH, "VSS", "PDB", "BS"), Device(CLAMP, "VBPC", "PD", "VDDI"),
+                    Device(SWITCH, "VSS", "PD", "D3M"), Device(SWITCH, "D3M", "PD", "D3", abut=True)],
+                   down=["VSS", "BS", "VBPC", "VDDI", "D3M", "D3"])
 
     stack = [Tap(), WellTap(), upper, lower, WellTap(), Tap(), stacks, switches, Tap()]
     columns = {net: RING + 0.6 + 0.9 * offset for offset, net in enumerate([*PORTS[:-1], *INNER])}

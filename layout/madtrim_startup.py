@@ -13,6 +13,7 @@ CASCODE = {"w": "1u", "l": "2u", "ng": 1, "kind": "pmos"}
 NOR_UPPER = {"w": "0.15u", "l": "0.5u", "ng": 1, "kind": "pmos"}
 NOR_LOWER = {"w": "0.15u", "l": "2u", "ng": 1, "kind": "pmos"}
 HOLDER = NOR_LOWER
+SWITCH = {"w": "1u", "l": "0.5u", "ng": 1, "kind": "pmos"}
 SENSE = {"w": "0.5u", "l": "10u", "ng": 1}
 KICK = {"w": "0.15u", "l": "20u", "ng": 1}
 SHORT = {"w": "0.15u", "l": "0.13u", "ng": 1}
@@ -37,8 +38,8 @@ def startup():
         WellTap(),
         Row([dummy(UNIT_DUMMY), Device(UNIT, "VDDI", "VBP", "SP"), Device(CASCODE, "SP", "VBPC", "SNS"),
              Device(NOR_UPPER, "VDD", "SNS", "KM"), Device(NOR_LOWER, "KM", "PD", "KICK"),
-             Device(HOLDER, "VDDI", "KICK", "RSM"), dummy(HOLDER)],
-            up=["VDDI", "SP", "VDD", "KM"], down=["SNS", "KICK", "RSM"]),
+             Device(HOLDER, "VDDI", "KICK", "RSM"), Device(SWITCH, "KBOT", "PD", "D3"), dummy(HOLDER)],
+            up=["VDDI", "SP", "VDD", "KM"], down=["SNS", "KICK", "RSM", "KBOT", "D3"]),
         WellTap(),
     ]
 
@@ -46,9 +47,9 @@ def startup():
     # NOR pull-downs
     stack += [
         Tap(),
-        Row([Device(KICK, "VBP", "KICK", "KVM"), Device(KICK, "KVM", "KICK", "D3", abut=True),
+        Row([Device(KICK, "VBP", "KICK", "KVM"), Device(KICK, "KVM", "KICK", "KBOT", abut=True),
              Device(SHORT, "VBPC", "KICK", "CPM"), Device(SHORT, "CPM", "KICK", "GS", abut=True)],
-            up=["VBP", "D3", "VBPC", "GS"]),
+            up=["VBP", "KBOT", "VBPC", "GS"]),
         Row([dummy(SHORT), Device(SHORT, "VSS", "VSS", "NLM"), Device(SHORT, "NLM", "VSS", "SNS", abut=True),
              Device(SENSE, "SNS", "G", "NS1"), Device(SENSE, "NS1", "G", "NS2", abut=True),
              Device(SENSE, "NS2", "G", "VSS", abut=True),
@@ -64,7 +65,7 @@ def startup():
     left_mim = 1.5
     right_mim = left_mim + MIM_PITCH
     first = right_mim - 0.4
-    order = ["VDD", "VDDI", "PD", "VBP", "VBPC", "GS", "G", "KICK", "D3", "SNS", "RSM"]
+    order = ["VDD", "VDDI", "PD", "VBP", "VBPC", "GS", "G", "KICK", "D3", "SNS", "RSM", "KBOT"]
     columns = {net: first + COLUMN_PITCH * offset for offset, net in enumerate(order)}
     drawing, width, height = build(drawing, stack, columns, PORTS)
 

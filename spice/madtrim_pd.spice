@@ -1,6 +1,6 @@
 * Madtrim power-down: header, VDDI discharge, cascode-gate clamp, mirror-gate hold, bias-sink
-* switch and VREF pull-down
-.subckt madtrim_pd VDD VSS PD PDB VDDI VBPC VBP BS VREF
+* switch, VREF pull-down and D3 discharge
+.subckt madtrim_pd VDD VSS PD PDB VDDI VBPC VBP BS VREF D3
 
 * PD inverter, long PMOS and stacked NMOS to keep off-state leakage low at ff, 70 C
 xip PDB PD VDD VDD sg13_lv_pmos w=0.15u l=2u
@@ -35,4 +35,11 @@ xvpb VPM PD VPL VSS sg13_lv_nmos w=0.15u l=0.13u
 xvpc VPL PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * VPM hold, minimum size for least gate current from VDDI
 xvph VPM PD VDDI VDD sg13_lv_pmos w=0.15u l=0.13u
+
+* D3 discharge, two minimum NMOS with their middle node held at VDDI while running, as for VREF.
+* Left alone, D3 rests near 0.27 V in power-down on the N2 cascode's gate current from VBP, so
+* the kick, which pulls VBP into D3, woke the mirror only weakly after a long power-down.
+xd3a D3 PD D3M VSS sg13_lv_nmos w=0.15u l=0.13u
+xd3b D3M PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xd3h D3M PD VDDI VDD sg13_lv_pmos w=0.15u l=0.13u
 .ends madtrim_pd

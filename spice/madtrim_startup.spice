@@ -36,7 +36,12 @@ xrsh RSM KICK VDDI VDD sg13_lv_pmos w=0.15u l=2u
 * from a long power-down at fast_hot, against the 600 fF that D3 carries, and VREF rose 63 mV
 * over its final value. Off they sit at V_GS near -D3.
 xkva VBP KICK KVM VSS sg13_lv_nmos w=0.15u l=20u
-xkvb KVM KICK D3 VSS sg13_lv_nmos w=0.15u l=20u
+xkvb KVM KICK KBOT VSS sg13_lv_nmos w=0.15u l=20u
+* PD opens the kick path at its D3 end: in power-down D3 is discharged while VBP is held at VDD,
+* and the long kick devices alone leaked 0.3 nA at ff, 70 C. A PMOS there is off with its gate
+* at VDD above both ends, and while running its channel sits at D3's level, so its gate draws
+* little by tunnelling; at the VBP end a 0.15/2 um switch drew 20 pA from VBP
+xkp D3 PD KBOT VDD sg13_lv_pmos w=1u l=0.5u
 
 * Cascode pull, VBPC into GS the same way, minimum length, because a long NMOS leaks ten
 * times more at V_GS = 0 at ff, 70 C

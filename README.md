@@ -12,9 +12,9 @@ Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coef
   sense through a     │               │ (followers     │   (N3 follower      │
   cascode copy;       │               │  D1 → G)       │    D3 → GS)         │
   kick VBP into D3,   N2 x12 ── X ── N4 (triode)   N1 x1       N3 ── GS       madtrim_load ── VREF ── 2 pF
-  pull VBPC into GS   madtrim_pair (drawn): pair gate G, weak inversion;       13 long devices, 6 segments
-       │              self-cascode N3 and N4 (S3/S4 = 1) sets I_C              (TRIM5..0), 16 units (drawn)
- PD ───┴── madtrim_pd: inverter, VDDI discharge, VBPC clamp, VBP hold, VREF pull-down
+  pull VBPC into GS   madtrim_pair: pair gate G, weak inversion;              13 long devices, 6 segments
+       │              self-cascode N3 and N4 (S3/S4 = 1) sets I_C              (TRIM5..0), 16 units
+ PD ───┴── madtrim_pd: inverter, VDDI discharge, VBPC clamp, VBP hold, VREF pull-down, D3 discharge
  VSS ─────────────────────────────────────────────────────────────────────────────────────────────
 ```
 
@@ -60,7 +60,6 @@ The zero-slope codes over corners and seeds of this run are recorded in `runs/tr
 What is not met, also listed in `signoff/pending`:
 - Over 10 mismatch seeds at slow_cold, the release after a 100 ms power-down settles in up to 554 us (seed 9) against the 500 us the plan asks of every seed; the nominal part takes 454 us. The start-up's kick devices are long enough to hold fast_hot's overshoot on release at 39 mV, which slows the release at slow_cold. A kick that also lifts D1 is the change to try.
 - The load loses 3.7 % of its current to gate tunnelling at fast_hot, over the plan's 1 % a branch (see the current budget below).
-- The drawings of madtrim_mirror, madtrim_shift, madtrim_startup and madtrim_pd are not built, nor the whole macro with its LVS against `spice/`.
 
 The weakest case that passes is the 1 ms supply ramp at slow_cold: VREF enters the 1 mV band only at 1.99 ms of the 2 ms bench (`doc/failures/slow-ramp-kick-release.md`).
 
@@ -77,13 +76,13 @@ Each block is one hand-written SPICE file in `spice/`, with the reason for each 
 | Cell | Contents | Drawn |
 |---|---|---|
 | madtrim_pair | N1 and twelve N2 units (two 4-finger 0.5/10 um devices in series each), N3 and N4 (eight 0.3/10 um units in series each), dummies | yes |
-| madtrim_shift | N1 follower (eight 0.3/10 um in series) and its sink, N3 follower (4/4 um) and its diode sink, 12 x 12 um MIM on D1 and 20 x 20 um MIM on D3 | no |
-| madtrim_mirror | PMOS mirror and output cascodes, their bias at I_C/2, the N2 cascode, 75 fF on the cascode gate | no |
+| madtrim_shift | N1 follower (eight 0.3/10 um in series) and its sink, N3 follower (4/4 um) and its diode sink, 12 x 12 um MIM on D1 and 20 x 20 um MIM on D3 | yes |
+| madtrim_mirror | PMOS mirror and output cascodes, their bias at I_C/2, the N2 cascode, 75 fF on the cascode gate | yes |
 | madtrim_load | from VREF down: 13 long fixed devices of 0.4/8 um, segments of 32, 16, 8, 4, 2 and 1 units of 0.5/1.4 um, each with its switch, and 16 fixed units to VSS | yes |
-| madtrim_startup | start-up that senses core current through a cascode copy and, until it sees it, kicks the mirror gate into D3 and pulls the cascode gate into GS; its sense node is reset in power-down | no |
-| madtrim_pd | PD inverter, supply header, VDDI discharge, cascode-gate clamp to VDDI, mirror-gate hold at VDD, the switch of the cascode-bias sink and the VREF pull-down, whose middle node is held at VDDI while running | no |
+| madtrim_startup | start-up that senses core current through a cascode copy and, until it sees it, kicks the mirror gate into D3 and pulls the cascode gate into GS; its sense node is reset and its kick path opened in power-down | yes |
+| madtrim_pd | PD inverter, supply header, VDDI discharge, cascode-gate clamp to VDDI, mirror-gate hold at VDD, the switch of the cascode-bias sink, and the VREF pull-down and D3 discharge, whose middle nodes are held at VDDI while running | yes |
 | madtrim_core | the blocks and the nets between them, with D1, D2 and D3 as two ports each so that the loop benches can open them | no |
-| madtrim | top, one madtrim_core with D1, D2 and D3 joined; no estimated loads, which live in the benches' harness | no |
+| madtrim | top, one madtrim_core with D1, D2 and D3 joined; no estimated loads, which live in the benches' harness | yes, the six blocks placed and wired |
 
 ### Current budget
 
@@ -131,18 +130,26 @@ The trim bench (`benches/trim_bench.py`) runs the same procedure on the whole ci
 
 ## Layout
 
-`layout/madtrim_core.py` draws madtrim_pair and madtrim_load with klayout.db and the kit's PCells (`make layout`, into `build/gds/`, which is not committed). The pair's thirteen units stand in one column in groups of 4, 5 and 4 between tie rows, with N1 as the middle unit of the middle group, so that it sits at the centroid of the twelve N2 units in both directions. N3 and N4 take four rows below, interleaved as N3 N4 N4 N3 and N4 N3 N3 N4 so that both centroids lie in the middle. Every matched device points the same way, and every row and group has dummies at its ends and edges, inside a substrate-tie ring. The load's long devices stand in rows of five at the top, then the units in rows of 16 with dummies at both ends, each segment's switches beside the row where it ends, and the sixteen fixed units after segment 0; the top of the segments reaches segment 5's switch on a Metal3 column of its own. `layout/rules.py` measures LU.b (every part of N+ outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules on both GDS files as part of `make layout`.
+Every block is drawn by a short klayout.db script in `layout/` with the kit's PCells, one PCell variant at a time (`make layout`, into `build/gds/`, which is not committed): `madtrim_core.py` draws the pair and the load, and `madtrim_shift.py`, `madtrim_mirror.py`, `madtrim_startup.py` and `madtrim_pd.py` the other four. They share `layout/rows.py`, which stacks rows of devices with their Metal1 strips, gate bars, Metal2 tracks in the channels between rows and Metal3 columns that join the tracks and carry the ports to the top edge, inside a substrate-tie ring. PMOS rows sit in one n-well between n-tap rows on VDD, and each MIM sits over its block, its Metal5 plate tied to the bottom ring bar and its top plate taken out in Metal4 to its net's column.
+
+The pair's thirteen units stand in one column in groups of 4, 5 and 4 between tie rows, with N1 as the middle unit of the middle group, so that it sits at the centroid of the twelve N2 units in both directions. N3 and N4 take four rows below, interleaved as N3 N4 N4 N3 and N4 N3 N3 N4 so that both centroids lie in the middle. The load's long devices stand in rows of five at the top, then the units in rows of 16 with dummies at both ends, each segment's switches beside the row where it ends, and the sixteen fixed units after segment 0. The mirror's seven units stand one a row in one column between dummy rows, the load branch's four units around the diode and the N1 and N3 units (p4a, p2, p4b, p1, p4c, p3, p4d), so that their centroid is the diode's. Its cascodes and the cascode-bias replica follow in the same n-well, and the N2 cascode and the bias sink below it. The shift's series stacks are abutted in rows that all conduct right to left, with its two MIMs over the rows. Every matched device points the same way and every matched row has dummies at its ends.
+
+`layout/madtrim.py` places the six blocks in two rows on one routing channel: the pair, the mirror and the start-up below it, the shift, the power-down block and the load above it, mirrored so that their pins face the channel. Each port leaves its block at the top edge on a straight Metal3 stub down or up to its net's Metal2 track in the channel, and the upper row sits 0.5 um steps to the right until no stubs of the two rows meet. VDD and VSS run on 1 um tracks (the supply draws 50 nA, and some microamperes while the mirror wakes), VSS rails over the blocks' tie bars join the macro's own substrate-tie ring, and the macro's pins are labelled on Metal2 at its left edge (VDD, VSS, PD, VREF) and its right edge (TRIM0 to TRIM5). `layout/rules.py` measures LU.b (every part of N+ outside an n-well within 20 um of a substrate tie) and the wide-metal spacing rules on every block and on the macro as part of `make layout`.
+
+Each block has a configuration of its own (DRC on one thread, LVS against its schematic, extraction, and one row on that block alone in the core at code 31), and the macro has one too, with LVS of the flat macro against the hierarchy of `spice/` and the production trim on its extraction. In `signoff/madtrim.toml` every block is simulated from its extraction (capacitance only), and only the wiring between the blocks stays an estimate. Magic writes every finger of a PCell as a device, so `make extracted` renames the extracted devices of the shift, mirror, start-up and power-down block after their schematic instances (`layout/names.py`), which the benches probe; that configuration signs off on those named copies.
 
 | Cell | Size | DRC, LVS | Wiring capacitance, extracted | Own row | tt / slow_cold / fast_hot |
 |---|---|---|---|---|---|
-| madtrim_pair | 73.1 x 122.5 um | clean, match | 466 fF | V_X against U_T ln 12 at the working current, at most 10 % | 5.4 / 5.1 / 6.4 % |
-| madtrim_load | 65.6 x 37.2 um | clean, match | 133 fF | worst VREF step a code against the mean step, at most 0.5 LSB | 0.40 / 0.50 / 0.39 LSB |
+{rows}
 
-The row figures come from `signoff run signoff/madtrim_pair.toml` and `signoff run signoff/madtrim_load.toml` in the same `.ci/run`, both ending SIGNOFF PASS. The load's step at slow_cold, 0.498 LSB, has almost no room: the upper segments weigh a little more than their units next to the long devices, and the step from code 47 to 48, where segment 4 is shorted, is the one that reaches it. Side by side the two cells take 139 x 123 um, inside the plan's 150 x 150 um. The wiring capacitance is the sum of the extracted capacitors of each cell's netlist from that extraction.
+{run_note}
 
-![madtrim_pair](doc/madtrim_pair.png) ![madtrim_load](doc/madtrim_load.png)
+![madtrim](doc/madtrim.png)
 
-A planted layout fault (`tests/faults/pair_n1_to_x.patch`, N1's lower device drawn onto X like an N2 unit) is caught by LVS in `signoff/madtrim_pair.toml`. Two planted circuit faults sit in `signoff/madtrim.toml`: the load's instance taking TRIM1 and TRIM2 in swapped order (`tests/faults/top_trim_pins_swapped.patch`), which the model's fitted segment weights catch (2.05 units against 0.5), and the D1 compensation MIM left out of madtrim_shift (`tests/faults/shift_d1_mim_missing.patch`), which the N1 loop's phase margin catches (32.6 deg at tt against 45).
+![madtrim_pair](doc/madtrim_pair.png) ![madtrim_load](doc/madtrim_load.png) ![madtrim_mirror](doc/madtrim_mirror.png)
+![madtrim_shift](doc/madtrim_shift.png) ![madtrim_startup](doc/madtrim_startup.png) ![madtrim_pd](doc/madtrim_pd.png)
+
+A planted layout fault (`tests/faults/pair_n1_to_x.patch`, N1's lower device drawn onto X like an N2 unit) is caught by LVS in `signoff/madtrim_pair.toml`. Three planted circuit faults sit in `signoff/madtrim.toml`. The load's instance takes TRIM1 and TRIM2 in swapped order (`tests/faults/top_trim_pins_swapped.patch`), which the model's fitted segment weights catch. The D3 compensation MIM is left out of madtrim_shift's schematic and drawing alike (`tests/faults/shift_d3_mim_missing.patch`), which the N3 loop's phase margin catches at every corner (1.6 / 4.7 / -3.2 deg against 45). The D1 MIM left out the same way (`tests/faults/shift_d1_mim_missing.patch`) is caught only at slow_cold (44.8 deg), because the drawn D1 keeps about 60 fF of wiring without it.
 
 ## Model
 
@@ -153,14 +160,14 @@ A planted layout fault (`tests/faults/pair_n1_to_x.patch`, N1's lower device dra
 The project needs ngspice, OpenVAF, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff` is signed off. The two commands below install the Python dependencies (pytest, the klayout module, NumPy and Matplotlib) when they are missing and do the rest.
 
 ```
-make run     # draws the core, then the whole circuit at tt from a 10 us supply ramp, prints VREF
+make run     # draws every block and the macro, then the whole circuit at tt from a 10 us supply ramp, prints VREF
 make test    # unit tests of the trim procedure, the model fit, the bench measurements and the rule script
 ```
 
-`make signoff` runs every configuration: `signoff/madtrim.toml` (the whole macro, with the drawn pair and load simulated from their extraction) and `signoff/madtrim_pair.toml` and `signoff/madtrim_load.toml` (DRC, LVS and extraction of each drawn cell with its own row). CI runs the same. A configuration ends with SIGNOFF OPEN while a row fails under a key listed in `signoff/pending`; the project's own keys there list what no row judges yet. `make trim-range`, `make crossings`, `make model-records`, `make pd-vref`, `make curvature-knob`, `make settling-seeds` and `make gate-current` repeat the records in `runs/` and the README's gate currents, and `make plots` draws the datasheet's plots into `doc/plots/` from the run folders of the last `make signoff`.
+`make signoff` runs every configuration: `signoff/madtrim.toml` (the whole circuit, every block simulated from its extraction), one configuration for each drawn block (`signoff/madtrim_pair.toml`, `madtrim_load.toml`, `madtrim_shift.toml`, `madtrim_mirror.toml`, `madtrim_startup.toml` and `madtrim_pd.toml`: DRC, LVS and extraction of the block with its own row) and `signoff/madtrim_macro.toml` (DRC and LVS of the drawn macro, and the trim on its extraction). CI runs the same. A configuration ends with SIGNOFF OPEN while a row fails under a key listed in `signoff/pending`; the project's own keys there list what no row judges yet. `make trim-range`, `make crossings`, `make model-records`, `make pd-vref`, `make curvature-knob`, `make settling-seeds` and `make gate-current` repeat the records in `runs/` and the README's gate currents, and `make plots` draws the datasheet's plots into `doc/plots/` from the run folders of the last `make signoff`.
 
 ## Verification
 
-The benches are plain ngspice decks in `benches/`, run by signoff at tt, slow_cold and fast_hot. Every pin is fed through a real source impedance, VREF carries 2 pF of the kit's MIM capacitor, and every DC reading checks that the core carries its own current, because the self-biased loop also solves at a dead and at a strong-inversion point. Every bench also fails when ngspice fell back to a transient operating point, which balances nothing. Figures that need more than a `.meas` are computed by `benches/measure.py` and `benches/sweep.py`, which have their own tests. Every deck instances the macro through one harness, `benches/harness.spice`: the pins through 1 kohm, 2 pF of MIM on VREF and the estimated wiring, which each configuration completes with the drawn cells' inner wiring (`benches/wiring_extracted.spice`, empty, or `benches/wiring_schematic.spice`).
+The benches are plain ngspice decks in `benches/`, run by signoff at tt, slow_cold and fast_hot. Every pin is fed through a real source impedance, VREF carries 2 pF of the kit's MIM capacitor, and every DC reading checks that the core carries its own current, because the self-biased loop also solves at a dead and at a strong-inversion point. Every bench also fails when ngspice fell back to a transient operating point, which balances nothing. Figures that need more than a `.meas` are computed by `benches/measure.py` and `benches/sweep.py`, which have their own tests. Every deck instances the macro through one harness, `benches/harness.spice`: the pins through 1 kohm, 2 pF of MIM on VREF and the estimated wiring between the blocks, which each configuration completes with the drawn cells' inner wiring (`benches/wiring_extracted.spice`, empty, or `benches/wiring_schematic.spice`, the pair's and the load's). The trim bench of the drawn macro uses `benches/harness_macro.spice` instead, the macro's extraction as one cell with its pins and load and no estimated wiring.
 
 The crossings (ff at 70 C and 1.08 V, sf and fs at 27 C, capacitors at wcs with ff transistors and at bcs with ss) were run outside CI on this core and are recorded in `runs/crossings.md`; every row holds there. One 300 ms transient into power-down at slow_cold, code 63, is recorded in `runs/pd-vref.md`, on the core before the return was lowered (it has not been run again), and the comparison of every figure before and after the benches moved onto one harness in `runs/harness-refactor.md`. The review of the plan, of the first cut and of the drawn core, with the test for each finding, is in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`. What is not met yet is listed in `signoff/pending`.
