@@ -1,13 +1,8 @@
 # Places the six drawn blocks of build/gds into the macro and wires them (run by `make layout`)
-from pathlib import Path
-
 import klayout.db as db
 
-from layout.rows import (LayoutError, METAL1, METAL2, METAL3, PIN, RING, RING_GAP, TEXT, VIA, VIA1, VIA2,
+from layout.rows import (GDS, LayoutError, METAL1, METAL2, METAL3, PIN, RING, RING_GAP, TEXT, VIA, VIA1, VIA2,
                          COLUMN_WIDTH, um)
-
-ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds"
 
 # Blocks left to right: the lower row with its pins up, the upper row mirrored with its pins down,
 # both onto one routing channel between them

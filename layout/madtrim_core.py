@@ -1,12 +1,6 @@
 # Draws madtrim_pair and madtrim_load with the kit's PCells (run by `make layout`)
-from pathlib import Path
-
-import klayout.db as db
-
-from layout.rows import Device, Drawing, LayoutError, Row, Tap, build, dummy, place_row, size_of, RING, EDGE, GAP
+from layout.rows import Device, Drawing, LayoutError, Row, Tap, build, dummy, place_row, size_of, write, RING, EDGE, GAP
 from spice import madtrim_load
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # Pair sizes
 PAIR_UNIT = {"w": "2u", "l": "10u", "ng": 4}       # one half of an N1/N2 unit
@@ -212,16 +206,5 @@ def load():
     return build(drawing, stack, columns, ports)
 
 
-def main():
-    out = ROOT / "build" / "gds"
-    out.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    for make in (pair, load):
-        drawing, width, height = make()
-        path = out / f"{drawing.name}.gds"
-        drawing.layout.write(str(path), options)
-        print(f"{path}: {width:.2f} x {height:.2f} um")
-
-
-main()
+for make in (pair, load):
+    write(*make())

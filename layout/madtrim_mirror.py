@@ -1,11 +1,5 @@
 # Draws madtrim_mirror with the kit's PCells (run by `make layout`)
-from pathlib import Path
-
-import klayout.db as db
-
-from layout.rows import Device, Drawing, Row, Tap, WellTap, build, dummy, mim, EDGE, GAP, RING
-
-ROOT = Path(__file__).resolve().parent.parent
+from layout.rows import Device, Drawing, Row, Tap, WellTap, build, dummy, mim, EDGE, GAP, RING, write
 
 UNIT = {"w": "2u", "l": "10u", "ng": 2, "kind": "pmos"}
 FINGER = {"w": "1u", "l": "10u", "ng": 1, "kind": "pmos"}
@@ -69,15 +63,4 @@ def mirror():
     return drawing, width, height
 
 
-def main():
-    out = ROOT / "build" / "gds"
-    out.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    drawing, width, height = mirror()
-    path = out / f"{drawing.name}.gds"
-    drawing.layout.write(str(path), options)
-    print(f"{path}: {width:.2f} x {height:.2f} um")
-
-
-main()
+write(*mirror())

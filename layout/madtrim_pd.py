@@ -1,11 +1,5 @@
 # Draws madtrim_pd with the kit's PCells (run by `make layout`)
-from pathlib import Path
-
-import klayout.db as db
-
-from layout.rows import Device, Drawing, Row, Tap, WellTap, build, RING
-
-ROOT = Path(__file__).resolve().parent.parent
+from layout.rows import Device, Drawing, Row, Tap, WellTap, build, RING, write
 
 
 def nmos(w, l):
@@ -53,15 +47,4 @@ def power_down():
     return build(drawing, stack, columns, PORTS)
 
 
-def main():
-    out = ROOT / "build" / "gds"
-    out.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    drawing, width, height = power_down()
-    path = out / f"{drawing.name}.gds"
-    drawing.layout.write(str(path), options)
-    print(f"{path}: {width:.2f} x {height:.2f} um")
-
-
-main()
+write(*power_down())

@@ -1,11 +1,5 @@
 # Draws madtrim_shift with the kit's PCells (run by `make layout`)
-from pathlib import Path
-
-import klayout.db as db
-
-from layout.rows import Device, Drawing, LayoutError, Row, Tap, build, dummy, mim, place_row, size_of, EXIT, PLATE_OVER
-
-ROOT = Path(__file__).resolve().parent.parent
+from layout.rows import Device, Drawing, LayoutError, Row, Tap, build, dummy, mim, place_row, size_of, EXIT, PLATE_OVER, write
 
 # Sizes
 FOLLOWER1 = size_of("w=0.3u l=10u")
@@ -86,15 +80,4 @@ def shift():
     return drawing, width, height
 
 
-def main():
-    out = ROOT / "build" / "gds"
-    out.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    drawing, width, height = shift()
-    path = out / f"{drawing.name}.gds"
-    drawing.layout.write(str(path), options)
-    print(f"{path}: {width:.2f} x {height:.2f} um")
-
-
-main()
+write(*shift())

@@ -1,11 +1,5 @@
 # Draws madtrim_startup with the kit's PCells (run by `make layout`)
-from pathlib import Path
-
-import klayout.db as db
-
-from layout.rows import Device, Drawing, Row, Tap, WellTap, build, dummy, mim
-
-ROOT = Path(__file__).resolve().parent.parent
+from layout.rows import Device, Drawing, Row, Tap, WellTap, build, dummy, mim, write
 
 # Sizes as in spice/madtrim_startup.spice
 UNIT = {"w": "2u", "l": "10u", "ng": 2, "kind": "pmos"}
@@ -80,15 +74,4 @@ def startup():
     return drawing, width, height
 
 
-def main():
-    out = ROOT / "build" / "gds"
-    out.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    drawing, width, height = startup()
-    path = out / f"{drawing.name}.gds"
-    drawing.layout.write(str(path), options)
-    print(f"{path}: {width:.2f} x {height:.2f} um")
-
-
-main()
+write(*startup())

@@ -1,6 +1,10 @@
 # Rows of kit PCells with their strips, gate bars, Metal2 tracks and Metal3 columns, and the
 # substrate-tie ring: what the block scripts of layout/ draw with
+from pathlib import Path
+
 import klayout.db as db
+
+GDS = Path(__file__).resolve().parent.parent / "build" / "gds"
 
 # Layers
 ACTIV = (1, 0)
@@ -11,6 +15,12 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
@@ -417,13 +427,7 @@ def build(drawing, stack, columns, ports):
     return drawing, width, height
 
 
-# MIM layers
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
+# MIMs over a block
 PLATE_OVER = 0.6     # the cmim PCell's Metal5 beyond its MIM
 EXIT = 1.3           # plate edge to the top plate's TopVia1
 STACK = 0.5          # Metal2 to Metal4 pads of a via stack
@@ -460,3 +464,13 @@ def mim(drawing, x, y, side, tap):
     drawing.box(METAL4, exit_x - 0.2, min(centre + 1.0, via_y) - 0.2, exit_x + 0.2, max(centre + 1.0, via_y) + 0.2)
     drawing.box(METAL4, min(exit_x, column_x) - 0.2, via_y - 0.2, max(exit_x, column_x) + 0.2, via_y + 0.2)
     drawing.square(VIA3, column_x, via_y, VIA)
+
+
+def write(drawing, width, height):
+    """build/gds/NAME.gds of a finished drawing."""
+    GDS.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    path = GDS / f"{drawing.name}.gds"
+    drawing.layout.write(str(path), options)
+    print(f"{path}: {width:.2f} x {height:.2f} um")
