@@ -263,7 +263,9 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
      - No estimated load in ``spice/``: they are in ``benches/harness.spice``
        (``madtrim_wiring``, ``wiring_*.spice``), which only the models configuration and the
        schematic view use.
-     - to come: LVS of the whole macro (plan step 6)
+     - LVS of the drawn macro against the hierarchy of ``spice/`` in
+       ``signoff/madtrim_macro.toml``, whose trim bench runs on the macro's own extraction
+       (``benches/harness_macro.spice``, no estimated wiring)
    * - C13
      - fast_hot: a plain two-device VREF pull-down leaks 40 to 80 pA, 0.15 to 0.35 mV of
        VREF, and the switches bench's reference cancelled it.
