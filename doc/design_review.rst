@@ -199,9 +199,10 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
        mismatch.
      - minor
      - The schematic view carries the drawn cells' wiring from their extraction
-       (``benches/wiring_schematic.spice``). Over 10 seeds at slow_cold the ramp settles in
-       185 to 236 us and the release after a 100 ms power-down in 431 to 554 us, one seed past
-       500 us; open, listed in ``signoff/pending``.
+       (``benches/wiring_schematic.spice``). Over 10 seeds at slow_cold, with every block
+       extracted and D3 discharged in power-down (``doc/failures/power-down-d3-charge.md``),
+       the ramp settles in 239 to 275 us and the release in 290 to 399 us, every seed within
+       500 us.
      - ``runs/settling-seeds.md`` (``make settling-seeds``); rows ``settle_ramp`` and
        ``settle_wake``
    * - C5
