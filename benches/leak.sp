@@ -13,7 +13,7 @@ save all @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xpd.xcl.nsg13_lv_nmos[ids] @n.xdut.xcore.xpd.xhba.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xpd.xhbb.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xpd.xvpa.nsg13_lv_nmos[ids] @n.xdut.xcore.xpd.xvpc.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xpd.xd3a.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xpd.xd3a.nsg13_lv_nmos[ids] @n.xdut.xcore.xpd.xd1a.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xstart.xrsa.nsg13_lv_nmos[ids] @n.xdut.xcore.xstart.xrsc.nsg13_lv_nmos[ids]
 op
 let icore = @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
@@ -35,6 +35,7 @@ let clamp_vbpc_pa = abs(@n.xdut.xcore.xpd.xcl.nsg13_lv_nmos[ids])*1e12
 let hold_vbp_pa = abs(@n.xdut.xcore.xpd.xhba.nsg13_lv_pmos[ids])*1e12
 let pulldown_vref_pa = abs(@n.xdut.xcore.xpd.xvpa.nsg13_lv_nmos[ids])*1e12
 let discharge_d3_pa = abs(@n.xdut.xcore.xpd.xd3a.nsg13_lv_nmos[ids])*1e12
+let discharge_d1_pa = abs(@n.xdut.xcore.xpd.xd1a.nsg13_lv_nmos[ids])*1e12
 let reset_sns_pa = abs(@n.xdut.xcore.xstart.xrsa.nsg13_lv_nmos[ids])*1e12
 echo "kick_vbp_pa = $&kick_vbp_pa"
 echo "kick_d3_pa = $&kick_d3_pa"
@@ -44,6 +45,7 @@ echo "clamp_vbpc_pa = $&clamp_vbpc_pa"
 echo "hold_vbp_pa = $&hold_vbp_pa"
 echo "pulldown_vref_pa = $&pulldown_vref_pa"
 echo "discharge_d3_pa = $&discharge_d3_pa"
+echo "discharge_d1_pa = $&discharge_d1_pa"
 echo "reset_sns_pa = $&reset_sns_pa"
 
 * The lower stacks of the VREF pull-down and the SNS reset and the upper device of the VBP hold,

@@ -12,7 +12,7 @@ vsup sup 0 {vdd}
 rsup vdd sup 10
 vlogic logic 0 {vdd}
 xpins 0 logic logic logic logic logic 0 pd t0 t1 t2 t3 t4 t5 madtrim_pins
-xpd vdd 0 pd pdb vddi vbpc vbp bs vref d3 madtrim_pd
+xpd vdd 0 pd pdb vddi vbpc vbp bs vref d3 d1 madtrim_pd
 xstart vdd vddi 0 pd vbp vbpc gs g d3 madtrim_startup
 xmirror vdd vddi vbp vbpc g m1 m2 m3 mref bs 0 madtrim_mirror
 vd1 m1 d1 0

@@ -2,7 +2,7 @@ Madtrim power-down block: its own current from VDD in power-down
 * The block alone, PD high; its outputs rest where the block holds them
 vsup vdd 0 {vdd}
 vpd pd 0 {vdd}
-xpd vdd 0 pd pdb vddi vbpc vbp bs vref d3 madtrim_pd
+xpd vdd 0 pd pdb vddi vbpc vbp bs vref d3 d1 madtrim_pd
 
 .control
 save i(vsup) i(vpd) v(vdd) v(pdb) v(vddi) v(vbpc) v(vbp) v(vref)

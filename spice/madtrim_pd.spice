@@ -1,6 +1,6 @@
 * Madtrim power-down: header, VDDI discharge, cascode-gate clamp, mirror-gate hold, bias-sink
 * switch, VREF pull-down and D3 discharge
-.subckt madtrim_pd VDD VSS PD PDB VDDI VBPC VBP BS VREF D3
+.subckt madtrim_pd VDD VSS PD PDB VDDI VBPC VBP BS VREF D3 D1
 
 * PD inverter, long PMOS and stacked NMOS to keep off-state leakage low at ff, 70 C
 xip PDB PD VDD VDD sg13_lv_pmos w=0.15u l=2u
@@ -42,4 +42,10 @@ xvph VPM PD VDDI VDD sg13_lv_pmos w=0.15u l=0.13u
 xd3a D3 PD D3M VSS sg13_lv_nmos w=0.15u l=0.13u
 xd3b D3M PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xd3h D3M PD VDDI VDD sg13_lv_pmos w=0.15u l=0.13u
+* D1 discharge, the same three devices. Left alone, D1 holds its running level through a short
+* power-down while G decays; on release the mirror's surge lifts D1 further, the N1 follower
+* drives G past its working level, N1 pulls D1 into triode and G and the core current collapse
+xd1a D1 PD D1M VSS sg13_lv_nmos w=0.15u l=0.13u
+xd1b D1M PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xd1h D1M PD VDDI VDD sg13_lv_pmos w=0.15u l=0.13u
 .ends madtrim_pd

@@ -14,7 +14,7 @@ Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coef
   kick VBP into D3,   N2 x12 ── X ── N4 (triode)   N1 x1       N3 ── GS       madtrim_load ── VREF ── 2 pF
   pull VBPC into GS   madtrim_pair: pair gate G, weak inversion;              13 long devices, 6 segments
        │              self-cascode N3 and N4 (S3/S4 = 1) sets I_C              (TRIM5..0), 16 units
- PD ───┴── madtrim_pd: inverter, VDDI discharge, VBPC clamp, VBP hold, VREF pull-down, D3 discharge
+ PD ───┴── madtrim_pd: inverter, VDDI discharge, VBPC clamp, VBP hold, VREF pull-down, D1 and D3 discharge
  VSS ─────────────────────────────────────────────────────────────────────────────────────────────
 ```
 
@@ -79,7 +79,7 @@ Each block is one hand-written SPICE file in `spice/`, with the reason for each 
 | madtrim_mirror | PMOS mirror and output cascodes, their bias at I_C/2, the N2 cascode, 75 fF on the cascode gate | yes |
 | madtrim_load | from VREF down: 13 long fixed devices of 0.4/8 um, segments of 32, 16, 8, 4, 2 and 1 units of 0.5/1.4 um, each with its switch, and 16 fixed units to VSS | yes |
 | madtrim_startup | start-up that senses core current through a cascode copy and, until it sees it, kicks the mirror gate into D3 and pulls the cascode gate into GS; its sense node is reset and its kick path opened in power-down | yes |
-| madtrim_pd | PD inverter, supply header, VDDI discharge, cascode-gate clamp to VDDI, mirror-gate hold at VDD, the switch of the cascode-bias sink, and the VREF pull-down and D3 discharge, whose middle nodes are held at VDDI while running | yes |
+| madtrim_pd | PD inverter, supply header, VDDI discharge, cascode-gate clamp to VDDI, mirror-gate hold at VDD, the switch of the cascode-bias sink, and the VREF pull-down and the D1 and D3 discharges, whose middle nodes are held at VDDI while running | yes |
 | madtrim_core | the blocks and the nets between them, with D1, D2 and D3 as two ports each so that the loop benches can open them | no |
 | madtrim | top, one madtrim_core with D1, D2 and D3 joined; no estimated loads, which live in the benches' harness | yes, the six blocks placed and wired |
 
