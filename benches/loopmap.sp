@@ -23,6 +23,11 @@ bforce d2m 0 i = 0.3n*pow(10, v(decade))
 ecopy d2c 0 d2m 0 1
 vreturn d2c d2 0
 
+* Near the working point for both references, as in the other benches: without it the map's
+* first point at fast_hot on the extracted blocks failed gmin and source stepping
+.nodeset v(xdut.g)=0.13 v(xdut.gs)=0.33 v(xdut.d1)=0.42 v(xdut.d3)=0.44
+.nodeset v(xmap.g)=0.13 v(xmap.gs)=0.33 v(d1)=0.42 v(d3)=0.44
+
 .control
 save v(decade) v(d2m) i(vreturn) @n.xdut.xcore.xmirror.xpc2.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xmirror.xnc2.nsg13_lv_nmos[ids]

@@ -200,9 +200,9 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
      - minor
      - The schematic view carries the drawn cells' wiring from their extraction
        (``benches/wiring_schematic.spice``). Over 10 seeds at slow_cold, with every block
-       extracted and D3 discharged in power-down (``doc/failures/power-down-d3-charge.md``),
-       the ramp settles in 239 to 275 us and the release in 290 to 399 us, every seed within
-       500 us.
+       extracted and D3 and D1 discharged in power-down (``doc/failures/power-down-d3-charge.md``,
+       ``doc/failures/short-power-down-d1.md``), the ramp settles in 218 to 281 us and the
+       release in 232 to 274 us, every seed within 500 us.
      - ``runs/settling-seeds.md`` (``make settling-seeds``); rows ``settle_ramp`` and
        ``settle_wake``
    * - C5

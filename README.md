@@ -55,7 +55,7 @@ The table is the datasheet's (`doc/datasheet.md`). The extracted figures come fr
 | I_C, sigma over mean, 20 seeds (reported) | | | | 5.9 % / 6.6 % / 4.9 % | | | 6.0 % / 6.8 % / 5.0 % |
 | VREF at code 31, sigma over 20 seeds (mV, reported) | | | | 5.8 / 5.9 / 5.6 | | | 5.9 / 5.9 / 5.6 |
 
-The zero-slope codes over corners and seeds of this run are recorded in `runs/trim-range.md`: the code's sigma over 20 seeds is 1.4 to 2.1 codes (5 to 7 before the return was lowered), and mean ±3 sigma lies inside codes 16.6 to 41.3, at least 12.6 codes inside the plan's 4 to 59 at every corner. The trim procedure run 200 times on the model's tables with tester noise picks the best code or its neighbour at each corner (`runs/model-records.md`). Over 10 seeds at slow_cold, on the extracted blocks, the supply ramp settles in 239 to 275 us and the release from power-down, worst of its four cases, in 290 to 399 us, against 500 us (`runs/settling-seeds.md`, `make settling-seeds` on commit 4be1382). The curvature that the self-cascode ratio gives, for the curvature trim that follows, is in `runs/curvature-knob.md`: at tt and slow_cold the bow at the zero-slope code stays positive from S3/S4 = 1 to 2 and halves, and at fast_hot it changes sign. The drawn cells' own rows are in the Layout section.
+The zero-slope codes over corners and seeds of this run are recorded in `runs/trim-range.md`: the code's sigma over 20 seeds is 1.4 to 2.1 codes (5 to 7 before the return was lowered), and mean ±3 sigma lies inside codes 16.6 to 41.3, at least 12.6 codes inside the plan's 4 to 59 at every corner. The trim procedure run 200 times on the model's tables with tester noise picks the best code or its neighbour at each corner (`runs/model-records.md`). Over 10 seeds at slow_cold, on the extracted blocks, the supply ramp settles in 218 to 281 us and the release from power-down, worst of its four cases, in 232 to 274 us, against 500 us (`runs/settling-seeds.md`, `make settling-seeds` on commit fb3ebf8). The curvature that the self-cascode ratio gives, for the curvature trim that follows, is in `runs/curvature-knob.md`: at tt and slow_cold the bow at the zero-slope code stays positive from S3/S4 = 1 to 2 and halves, and at fast_hot it changes sign. The drawn cells' own rows are in the Layout section.
 
 What is not met, also listed in `signoff/pending`:
 - The load loses 3.7 % of its current to gate tunnelling at fast_hot, over the plan's 1 % a branch (see the current budget below).
