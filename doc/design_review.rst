@@ -210,8 +210,8 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
        5 nA.
      - minor
      - The bias sink is N1's stack at half its width (I_C/2), and the sense sinks through
-       three N1 fingers in series (about I_C/6). The supply draws 49.0 nA at tt and 54.8 nA at
-       fast_hot (``doc/failures/cascode-bias-half-current.md``).
+       three N1 fingers in series (about I_C/6). The supply draws 49.1 nA at tt and 55.6 nA at
+       fast_hot, extracted (``doc/failures/cascode-bias-half-current.md``).
      - reported row ``current_budget`` (bench ``power``)
    * - C6
      - The model bench compared the model on the points it was fitted to.
@@ -274,3 +274,16 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
      - The stack's middle node is held at VDDI while running; the leakage bench lists the
        new devices; the switches reference has no pull-down.
      - row ``offstate_leak`` (bench ``leak``) and row ``switch_shift`` (bench ``switches``)
+   * - C14
+     - A short power-down left D1 at its running level while G decayed; on release the N1
+       follower drove G past its working level and the core collapsed to 60 pA at slow_cold
+       on the schematic, so the 10 us pulse never settled.
+     - serious
+     - madtrim_pd discharges D1 as it does D3, with the middle node held at VDDI while
+       running (``doc/failures/short-power-down-d1.md``). The release settles in 243 us at
+       slow_cold, extracted, and 232 to 274 us over 10 seeds. The D1 MIM fault is no longer
+       caught (45.3 deg without the MIM against the 45 deg row) and is listed in
+       ``signoff/pending``.
+     - row ``settle_wake`` (bench ``wake``, 10 us pulse) in ``signoff/madtrim.toml`` and
+       ``runs/schematic_view.toml``; ``runs/settling-seeds.md``; ``discharge_d1_pa`` in row
+       ``offstate_leak``

@@ -20,53 +20,54 @@ Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coef
 
 ## Results
 
-The table is the datasheet's (`doc/datasheet.md`). The extracted figures come from `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit f1bcbc6 (2026-12-25), where madtrim_pair and madtrim_load are simulated from the extraction of their layout (capacitance only) and the other blocks from their schematic. The schematic figures come from `signoff run runs/schematic_view.toml` on the same commit, with every block from its schematic and the drawn cells' wiring as estimated loads. The typical corner is tt (1.2 V, 27 C); the corners are slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), given as slow_cold / fast_hot, and the spread over 20 fixed mismatch seeds is given as tt / slow_cold / fast_hot where a row runs them. A dash marks a corner where the row is not run. Every row of both configurations is met. In that run the main configuration ended SIGNOFF FAIL only because `signoff/pending` still listed the highest-return row, which it met; with the pending list brought up to date, the `.ci/run` of commit 4c80db0 gave the same figures, every configuration ended SIGNOFF PASS, and the schematic view ends SIGNOFF PASS too. What the plan still asks and no row judges yet is listed below and in `signoff/pending`.
+The table is the datasheet's (`doc/datasheet.md`). The extracted figures come from `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit 5223f7a (2026-12-25), where all six blocks are simulated from the extraction of their layout (capacitance only) and only the wiring between the blocks is an estimate. The schematic figures come from `signoff run runs/schematic_view.toml` on commit fb3ebf8, which has the same circuit and differs from 5223f7a only in the loop-map bench's starting point, the power bench's time-out and records; there every block is simulated from its schematic, with the pair's and the load's wiring as estimated loads and no estimate for the other four blocks' own wiring. The typical corner is tt (1.2 V, 27 C); the corners are slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), given as slow_cold / fast_hot, and the spread over 20 fixed mismatch seeds is given as tt / slow_cold / fast_hot where a row runs them. A dash marks a corner where the row is not run. Every row of both configurations is met. In that `.ci/run` the main configuration ended SIGNOFF OPEN, only because one planted fault is no longer caught (listed below and in `signoff/pending`), and every other configuration ended SIGNOFF PASS; the schematic view ended SIGNOFF PASS. The seeds draw each device's mismatch in netlist order, so the two views, whose netlists list different devices, draw differently: the spread of I_C is 6.3 / 7.0 / 5.2 % extracted against 3.2 / 3.6 / 2.6 % on the schematic, and the extracted figure moved from 5.2 to 6.3 % at tt between two runs of this core when three power-down devices were added. What the plan still asks and no row judges yet is listed below and in `signoff/pending`.
 
 | Row | Limit | Typical, extracted | Corners, extracted | Seeds, extracted | Typical, schematic | Corners, schematic | Seeds, schematic |
 |---|---|---|---|---|---|---|---|
-| VREF at code 31 (V) | 0.22 to 0.55 (0.27 to 0.45 at tt) | 0.421 | 0.469 / 0.373 |  | 0.421 | 0.469 / 0.373 |  |
-| TC after trim, 0 to 70 C, box method (ppm/C) | 60 | 20.7 | 20.6 / 10.3 | 18.1 to 20.7 / 19.5 to 21.7 / 8.9 to 12.8 | 20.6 | 20.6 / 10.5 | 18.1 to 20.7 / 19.4 to 21.8 / 9.4 to 12.3 |
-| Trim yield at 60 ppm/C, share of 20 seeds | 0.9 at tt (own rows at the corners) | | | 1.0 / 1.0 / 1.0 | | | 1.0 / 1.0 / 1.0 |
-| Trimmed code | seeds: mean ±3 sigma inside 4 to 59 (plan) | 28 | 22 / 36 | 24 to 29 / 18 to 23 / 32 to 39 | 28 | 22 / 36 | 25 to 31 / 19 to 25 / 33 to 40 |
-| TC at code 31 (ppm/C, reported) |  | 32 | 54 / 31 |  | 32 | 54 / 32 |  |
-| VREF at the trimmed code, 0 to 70 C mean (V, reported) |  | 0.423 | 0.477 / 0.368 |  | 0.423 | 0.477 / 0.368 |  |
-| Line sensitivity, 1.08 to 1.32 V, worst of codes 0, 31, 63 (%/V) | 1.5 (0.5 at tt, stretch) | 0.11 | 0.08 / 0.50 |  | 0.11 | 0.08 / 0.50 |  |
-| Lowest supply meeting 1.5 %/V (V) | 1.08 at slow_cold | – | 0.80 / – | | – | 0.80 / – | |
-| Supply current (nA) | 100 at tt (60, stretch) | 49.0 | 41.8 / 54.8 |  | 49.0 | 41.8 / 54.8 |  |
-| Power-down current (nA) | 1 at fast_hot (own row) | 0.049 | 0.007 / 0.639 |  | 0.049 | 0.007 / 0.647 |  |
-| VREF in power-down, worst of codes 0, 31, 63 (uV) | 50 mV (own row) | 0.08 | 0.01 / 0.86 |  | 0.08 | 0.01 / 0.88 |  |
-| Settling to 1 mV after a 10 us supply ramp (us) | 500 | 133 | 210 / 92 |  | 128 | 197 / 61 |  |
-| Settling to 1 mV after PD release, worst case (us) | 500 | 183 | 454 / 111 |  | 178 | 446 / 102 |  |
-| VREF peak above its final value on PD release, worst case (mV) | 50 (own row) | 4.1 | 0.0 / 38.9 |  | 2.5 | 0.0 / 37.3 |  |
-| Peak mirror-unit current on PD release (I_C, reported) |  | 24.0 | 18.1 / 22.6 |  | 24.9 | 19.2 / 23.2 |  |
-| Start-up kick fires after 100 ms of PD from the running state | fires (own row) | yes | yes / yes | | yes | yes / yes | |
-| VREF after a 1 ms supply ramp (V) | 0.22 to 0.55 | 0.421 | 0.468 / 0.373 |  | 0.421 | 0.469 / 0.373 |  |
+| VREF at code 31 (V) | 0.22 to 0.55 (0.27 to 0.45 at tt) | 0.421 | 0.469 / 0.374 |  | 0.421 | 0.469 / 0.374 |  |
+| TC after trim, 0 to 70 C, box method (ppm/C) | 60 | 19.7 | 20.2 / 10.3 | 18.2 to 20.8 / 19.6 to 21.8 / 9.5 to 14.0 | 19.6 | 20.1 / 11.2 | 18.0 to 20.9 / 19.5 to 21.4 / 9.0 to 11.9 |
+| Trim yield at 60 ppm/C, share of 20 seeds | 0.9 at tt (own rows at the corners) |  |  | 1.0 / 1.0 / 1.0 |  |  | 1.0 / 1.0 / 1.0 |
+| Trimmed code | seeds: mean ±3 sigma inside 4 to 59 (plan) | 28 | 22 / 36 | 25 to 31 / 19 to 25 / 34 to 40 | 28 | 22 / 36 | 25 to 30 / 19 to 25 / 33 to 39 |
+| TC at code 31 (ppm/C, reported) |  | 31 | 53 / 30 |  | 31 | 52 / 34 |  |
+| VREF at the trimmed code, 0 to 70 C mean (V, reported) |  | 0.423 | 0.477 / 0.369 |  | 0.423 | 0.477 / 0.369 |  |
+| Line sensitivity, 1.08 to 1.32 V, worst of codes 0, 31, 63 (%/V) | 1.5 (0.5 at tt, stretch) | 0.10 | 0.08 / 0.39 |  | 0.11 | 0.08 / 0.50 |  |
+| Lowest supply meeting 1.5 %/V (V) | 1.08 at slow_cold | – | 0.80 / – |  | – | 0.80 / – |  |
+| Supply current (nA) | 100 at tt (60, stretch) | 49.1 | 41.9 / 55.6 |  | 49.1 | 41.9 / 55.5 |  |
+| Power-down current (nA) | 1 at fast_hot (own row) | 0.046 | 0.007 / 0.777 |  | 0.055 | 0.008 / 0.750 |  |
+| VREF in power-down, worst of codes 0, 31, 63 (uV) | 50 mV (own row) | 0.06 | 0.01 / 0.75 |  | 0.08 | 0.01 / 0.88 |  |
+| Settling to 1 mV after a 10 us supply ramp (us) | 500 | 92 | 247 / 118 |  | 90 | 203 / 97 |  |
+| Settling to 1 mV after PD release, worst case (us) | 500 | 111 | 242 / 119 |  | 97 | 198 / 101 |  |
+| VREF peak above its final value on PD release, worst case (mV) | 50 (own row) | 2.6 | 0.0 / 26.7 |  | 2.2 | 0.0 / 27.5 |  |
+| Peak mirror-unit current on PD release (I_C, reported) |  | 17.7 | 10.6 / 16.5 |  | 17.9 | 11.2 / 19.5 |  |
+| Start-up kick fires after 100 ms of PD from the running state | fires (own row) | yes | yes / yes |  | yes | yes / yes |  |
+| VREF after a 1 ms supply ramp (V) | 0.22 to 0.55 | 0.421 | 0.469 / 0.374 |  | 0.421 | 0.469 / 0.374 |  |
 | Recovery to 0.1 mV after a 40 fC draw (us, reported) |  | 77 | 80 / 76 |  | 78 | 81 / 76 |  |
 | Output noise, 0.1 Hz to 1 kHz, `.noise` (uV rms, reported) |  | 190 | – / – |  | 190 | – / – |  |
-| Model against the transistors at the trimmed code, at 5, 15, ..., 65 C, which the fit does not use (mV) | 0.3 | 0.082 | 0.055 / 0.085 |  | 0.083 | 0.055 / 0.088 |  |
-| Worst trim segment weight fitted by the model (units) | 0.5 (own row) | 0.090 | 0.168 / 0.121 |  | 0.090 | 0.168 / 0.122 |  |
-| Return ratio of the self-biased loop at its working point | 0.65 (own row) | 0.566 | 0.573 / 0.544 |  | 0.566 | 0.573 / 0.544 |  |
+| Model against the transistors at the trimmed code, at 5, 15, ..., 65 C, which the fit does not use (mV) | 0.3 | 0.085 | 0.058 / 0.090 |  | 0.083 | 0.057 / 0.091 |  |
+| Worst trim segment weight fitted by the model (units) | 0.5 (own row) | 0.090 | 0.169 / 0.121 |  | 0.090 | 0.169 / 0.122 |  |
+| Return ratio of the self-biased loop at its working point | 0.65 (own row) | 0.565 | 0.572 / 0.544 |  | 0.565 | 0.572 / 0.544 |  |
 | Highest return of the self-biased loop above 30 nA | 0.5 (own row) | 0.34 | 0.32 / 0.35 |  | 0.34 | 0.32 / 0.35 |  |
-| Phase margin, N1 follower loop (deg) | 45 (own row) | 63.0 | 57.0 / 80.7 |  | 65.0 | 59.4 / 80.6 |  |
-| Phase margin, N3 follower loop (deg) | 45 (own row) | 56.6 | 54.7 / 62.1 |  | 55.8 | 53.3 / 61.9 |  |
+| Phase margin, N1 follower loop (deg) | 45 (own row) | 66.6 | 59.8 / 84.6 |  | 64.9 | 59.2 / 80.6 |  |
+| Phase margin, N3 follower loop (deg) | 45 (own row) | 56.7 | 54.5 / 62.7 |  | 56.0 | 53.6 / 61.9 |  |
 | Off-state current into core nodes (pA) | 5 at fast_hot (own row) | – | – / 0.89 |  | – | – / 0.89 |  |
-| VREF shift from the trim switches, codes 0, 31, 63 (mV) | 0.1 at fast_hot (own row) | – | – / 0.065 |  | – | – / 0.069 |  |
-| Worst V_DS margin, and mean - 3 sigma (mV) | 0 (own rows) | | | 109.2, 103.9 / 16.2, 9.9 / 15.3, 8.3 | | | 104.8, 102.0 / 22.2, 10.6 / 11.3, 8.0 |
-| I_C, sigma over mean, 20 seeds (reported) | | | | 5.9 % / 6.6 % / 4.9 % | | | 6.0 % / 6.8 % / 5.0 % |
-| VREF at code 31, sigma over 20 seeds (mV, reported) | | | | 5.8 / 5.9 / 5.6 | | | 5.9 / 5.9 / 5.6 |
+| VREF shift from the trim switches, codes 0, 31, 63 (mV) | 0.1 at fast_hot (own row) | – | – / 0.067 |  | – | – / 0.068 |  |
+| Worst V_DS margin, and mean - 3 sigma (mV) | 0 (own rows) |  |  | 105.2, 100.8 / 27.9, 12.0 / 11.5, 7.0 |  |  | 107.2, 103.3 / 30.6, 21.0 / 13.4, 9.6 |
+| I_C, sigma over mean, 20 seeds (reported) |  |  |  | 6.3 % / 7.0 % / 5.2 % |  |  | 3.2 % / 3.6 % / 2.6 % |
+| VREF at code 31, sigma over 20 seeds (mV, reported) |  |  |  | 6.1 / 6.2 / 5.9 |  |  | 3.9 / 3.9 / 3.8 |
 
-The zero-slope codes over corners and seeds of this run are recorded in `runs/trim-range.md`: the code's sigma over 20 seeds is 1.4 to 2.1 codes (5 to 7 before the return was lowered), and mean ±3 sigma lies inside codes 16.6 to 41.3, at least 12.6 codes inside the plan's 4 to 59 at every corner. The trim procedure run 200 times on the model's tables with tester noise picks the best code or its neighbour at each corner (`runs/model-records.md`). Over 10 seeds at slow_cold, on the extracted blocks, the supply ramp settles in 218 to 281 us and the release from power-down, worst of its four cases, in 232 to 274 us, against 500 us (`runs/settling-seeds.md`, `make settling-seeds` on commit fb3ebf8). The curvature that the self-cascode ratio gives, for the curvature trim that follows, is in `runs/curvature-knob.md`: at tt and slow_cold the bow at the zero-slope code stays positive from S3/S4 = 1 to 2 and halves, and at fast_hot it changes sign. The drawn cells' own rows are in the Layout section.
+The zero-slope codes over corners and seeds of this run are recorded in `runs/trim-range.md`: the code's sigma over 20 seeds is 1.6 to 1.7 codes (5 to 7 before the return was lowered), and mean ±3 sigma lies inside codes 17.5 to 41.2, at least 13.5 codes inside the plan's 4 to 59 at every corner. The trim procedure run 200 times on the model's tables with tester noise picks the best code or its neighbour at each corner (`runs/model-records.md`). Over 10 seeds at slow_cold, on the extracted blocks, the supply ramp settles in 218 to 281 us and the release from power-down, worst of its four cases, in 232 to 274 us, against 500 us (`runs/settling-seeds.md`, `make settling-seeds` on commit fb3ebf8). The curvature that the self-cascode ratio gives, for the curvature trim that follows, is in `runs/curvature-knob.md`: at tt and slow_cold the bow at the zero-slope code stays positive from S3/S4 = 1 to 2 and halves, and at fast_hot it changes sign. The drawn cells' own rows are in the Layout section.
 
 What is not met, also listed in `signoff/pending`:
 - The load loses 3.7 % of its current to gate tunnelling at fast_hot, over the plan's 1 % a branch (see the current budget below).
+- The planted fault that leaves the D1 MIM out of madtrim_shift is no longer caught: since madtrim_pd also discharges D1, the N1 loop keeps 45.3 deg at slow_cold without the MIM, just over its 45 deg row (59.8 deg with it). It stays in `signoff/madtrim.toml` as a listed miss.
 
-The weakest case that passes is the 1 ms supply ramp at slow_cold: VREF enters the 1 mV band only at 1.99 ms of the 2 ms bench (`doc/failures/slow-ramp-kick-release.md`).
+The weakest case that passes is the 1 ms supply ramp at slow_cold: VREF enters the 1 mV band of its DC value at 1.62 ms of the 2 ms bench, 0.62 ms after the ramp ends (`doc/failures/slow-ramp-kick-release.md`).
 
 ## How it works
 
 A self-biased current source makes a current I_C that follows the NMOS specific current. The pair N1 and N2 (1 to 12, both in weak inversion) puts U_T ln 12 across N4, the triode half of the self-cascode N3 and N4, and the self-cascode turns that voltage into I_C of about 4.6 nA at tt. The PMOS mirror feeds I_C to the three core branches and 4 I_C to the load, a diode-connected stack of NMOS. Because the load's current follows the specific current, its inversion level, and so the slope of VREF over temperature, is set by size ratios alone. The trim code shorts binary segments of the stack, which changes the load's W/L and moves the slope through zero, as in "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature Coefficient" (Luong, 2014, sections 4.3 to 4.6).
 
-The loop that sets I_C is positive feedback, and how much of a disturbance it returns at its working point decides how far mismatch, supply and noise move the current. With N4 in weak inversion the return would be exactly 1. N3 and N4 are the same size (S3/S4 = 1) and the pair's ratio is 12, so the self-cascode must sit in moderate inversion to make U_T ln 12, where V_X rises with current and the return falls to 0.54 to 0.57. Every disturbance of I_C is then multiplied by about 2.3 rather than 5, which cut I_C's spread over seeds from 15 to 19 % to 5 to 7 %, the output noise from 391 to 190 uV rms and the zero-slope code's sigma from 5 to 7 codes to 1.4 to 2.1. The cost is that I_C now follows the specific current almost exactly, so the load sits near its own zero-temperature-coefficient point; its upper part is long devices, whose lower threshold keeps VREF near 0.42 V at tt (`doc/failures/low-return-vref.md`).
+The loop that sets I_C is positive feedback, and how much of a disturbance it returns at its working point decides how far mismatch, supply and noise move the current. With N4 in weak inversion the return would be exactly 1. N3 and N4 are the same size (S3/S4 = 1) and the pair's ratio is 12, so the self-cascode must sit in moderate inversion to make U_T ln 12, where V_X rises with current and the return falls to 0.54 to 0.57. Every disturbance of I_C is then multiplied by about 2.3 rather than 5, which cut I_C's spread over seeds from 15 to 19 % to 5 to 7 %, the output noise from 391 to 190 uV rms and the zero-slope code's sigma from 5 to 7 codes to 1.6 to 1.7. The cost is that I_C now follows the specific current almost exactly, so the load sits near its own zero-temperature-coefficient point; its upper part is long devices, whose lower threshold keeps VREF near 0.42 V at tt (`doc/failures/low-return-vref.md`).
 
 Two devices of the core must stay saturated although their gate sits at their own drain in a plain diode connection: N1 and N3. Each has its drain lifted above its gate by a follower in madtrim_shift. N1's follower is a stack of 0.3 um wide devices whose V_GS moves little between the corners, so N1's drain follows the pair gate and little else. N3's follower is wide and short, so that D3, which also gates the N2 cascode, leaves N3's cascode its headroom at ss, 0 C. Each follower forms a small feedback loop with its device, compensated by a MIM capacitor on the drain node. Without these shifts the first core's current bent up above 40 C at ff and left 104 ppm/C after trim.
 
@@ -85,7 +86,7 @@ Each block is one hand-written SPICE file in `spice/`, with the reason for each 
 
 ### Current budget
 
-The table gives each branch at code 31 on the schematic view (a probe of the operating point of the commit below, not a row), with the gate current that each branch loses or gains from gate tunnelling at fast_hot (`make gate-current`, bench `benches/gates.py`, schematic). The plan allows each branch 1 % of its own current in gate current at 70 C.
+The table gives each branch at code 31 on the schematic view of commit f1bcbc6 (a probe of the operating point, not a row; the later power-down and start-up changes move only picoamperes of leakage), and the supply line the schematic view of commit fb3ebf8, with the gate current that each branch loses or gains from gate tunnelling at fast_hot (`make gate-current`, bench `benches/gates.py`, schematic). The plan allows each branch 1 % of its own current in gate current at 70 C.
 
 | Branch | Sized for | tt (nA) | slow_cold (nA) | fast_hot (nA) | Gate current at fast_hot |
 |---|---|---|---|---|---|
@@ -94,14 +95,14 @@ The table gives each branch at code 31 on the schematic view (a probe of the ope
 | N3, with the N3 follower's and N2 cascode's gates on D3 | I_C | 4.59 | 4.14 | 5.17 | 46 pA, 0.89 % |
 | N4 (carries N2's and N3's current) | 2 I_C | 9.20 | 8.29 | 10.35 | 100 pA, 0.97 % |
 | Mirror units and the cascode-bias replica (gates on VBP) | | | | | 19 pA, 0.37 % of I_C |
-| Load | 4 I_C | 18.4 | 16.6 | 20.6 | **765 pA, 3.7 %** |
+| Load | 4 I_C | 18.4 | 16.6 | 20.6 | **766 pA, 3.7 %** |
 | Cascode-bias sink, N1's stack at half width | I_C/2 | 2.37 | 1.98 | 2.87 | |
 | Start-up sense, three N1 fingers in series | I_C/6 | 0.79 | 0.69 | 0.93 | |
 | N1 follower's sink | | 6.0 | 4.8 | 3.6 | |
 | N3 follower's sink | | 7.5 | 5.3 | 10.0 | |
-| Supply (row `current_budget`, 60 nA, reported) | 50 at tt | 49.0 | 41.8 | 54.8 | |
+| Supply (row `current_budget`, 60 nA, reported) | 50 at tt | 49.1 | 41.9 | 55.5 | |
 
-The supply draws 49.0 nA at tt and stays under the 60 nA budget row at every corner. N3 and N4 are eight 0.3/10 um units each, narrower than the plan's 0.5 um unit for ratio-critical devices: at 0.5 um the same W/L takes 133 um2 for the two and three times the gate current, while at 0.3 um they take 48 um2 and each stays just under 1 % at fast_hot. The load's 97 um2 of gate, set by the zero-slope length that the lower return asks for, loses 3.7 % of the load current at fast_hot, over the plan's 1 %; it is trimmed with the rest of the load's temperature law and is listed in `signoff/pending`. In power-down the supply draws 0.007 nA at slow_cold, 0.049 nA at tt and 0.64 nA at fast_hot, against the 1 nA row at fast_hot; there most of it leaves VBP, which is held at VDD so that the mirror wakes with no current, through the off N2 cascode and pair and the mirror gates' overlap (`doc/failures/power-down-hold-current.md`).
+The supply draws 49.1 nA at tt and stays under the 60 nA budget row at every corner. N3 and N4 are eight 0.3/10 um units each, narrower than the plan's 0.5 um unit for ratio-critical devices: at 0.5 um the same W/L takes 133 um2 for the two and three times the gate current, while at 0.3 um they take 48 um2 and each stays just under 1 % at fast_hot. The load's 97 um2 of gate, set by the zero-slope length that the lower return asks for, loses 3.7 % of the load current at fast_hot, over the plan's 1 %; it is trimmed with the rest of the load's temperature law and is listed in `signoff/pending`. In power-down the supply draws 0.007 nA at slow_cold, 0.046 nA at tt and 0.78 nA at fast_hot (extracted), against the 1 nA row at fast_hot; there most of it leaves VBP, which is held at VDD so that the mirror wakes with no current, through the off N2 cascode and pair and the mirror gates' overlap (`doc/failures/power-down-hold-current.md`).
 
 ## Pins
 
@@ -139,16 +140,22 @@ Each block has a configuration of its own (DRC on one thread, LVS against its sc
 
 | Cell | Size | DRC, LVS | Wiring capacitance, extracted | Own row | tt / slow_cold / fast_hot |
 |---|---|---|---|---|---|
-{rows}
+| madtrim_pair | 73.1 x 122.5 um | clean, 42 devices and 7 ports match | 466 fF | V_X against U_T ln 12 in the core at its working current, at most 10 % | 5.5 / 5.2 / 6.5 % |
+| madtrim_load | 65.6 x 37.3 um | clean, 100 devices and 8 ports match | 133 fF | worst VREF step a code against the mean step, codes 0 to 63, at most 0.5 LSB | 0.402 / 0.498 / 0.388 LSB |
+| madtrim_mirror | 48.5 x 71.9 um | clean, 19 devices and 11 ports match | 251 fF | worst branch current against one, one and four times N2's, in the core, at most 1 % | 0.15 / 0.10 / 0.11 % |
+| madtrim_shift | 80.0 x 25.4 um | clean, 30 devices and 6 ports match | 145 fF | worse follower V_GS off the middle of its range, in the core, at most 120 mV | 30 / 92 / 92 mV |
+| madtrim_startup | 47.7 x 28.8 um | clean, 22 devices and 9 ports match | 106 fF | kick into D3 with the core dead over that with it running, at least 1000 | 3.8e5 / 1.6e5 / 1.7e5 |
+| madtrim_pd | 13.6 x 33.1 um | clean, 21 devices and 11 ports match | 54 fF | current from VDD of the block alone in power-down, at most 500 pA | 6.5 / 1.0 / 136.7 pA |
+| madtrim | 190.6 x 182.2 um | clean, 234 devices and 10 ports match | 1373 fF | box TC after trim, 0 to 70 C, from the trim bench on the extracted macro, at most 60 ppm/C | 19.7 / 20.1 / 10.4 ppm/C |
 
-{run_note}
+The figures come from the `.ci/run` on a clean clone of commit 5223f7a named above: `signoff run signoff/madtrim_BLOCK.toml` for each block and `signoff run signoff/madtrim_macro.toml` for the macro, every one ending SIGNOFF PASS. Each block's row runs that block's extraction (capacitance only), with any other block from its schematic: in the core at code 31 for the pair, the mirror and the shift, fed 23 nA through a PMOS unit at every code for the load, on forced ports for the start-up, and alone with PD high for the power-down block. The macro's row runs the production trim (every code at every temperature, noisy readings at 0 and 70 C, the trim procedure, then the box TC at its code) on the extraction of the whole drawn macro at each corner's nominal point. LVS compared the flat macro with the hierarchy of `spice/`. The wiring capacitance is the sum of the extracted capacitors in each cell's netlist. The load's worst step at slow_cold, 0.498 LSB, meets its 0.5 LSB row with almost nothing to spare. Mismatch is not run on any block's own row or on the macro's; the seeds run on the main configuration above. The macro is 190.6 x 182.2 um; the pair and the load, which the plan bounds at 150 x 150 um, take 73.1 x 122.5 um and 65.6 x 37.3 um.
 
 ![madtrim](doc/madtrim.png)
 
 ![madtrim_pair](doc/madtrim_pair.png) ![madtrim_load](doc/madtrim_load.png) ![madtrim_mirror](doc/madtrim_mirror.png)
 ![madtrim_shift](doc/madtrim_shift.png) ![madtrim_startup](doc/madtrim_startup.png) ![madtrim_pd](doc/madtrim_pd.png)
 
-A planted layout fault (`tests/faults/pair_n1_to_x.patch`, N1's lower device drawn onto X like an N2 unit) is caught by LVS in `signoff/madtrim_pair.toml`. Three planted circuit faults sit in `signoff/madtrim.toml`. The load's instance takes TRIM1 and TRIM2 in swapped order (`tests/faults/top_trim_pins_swapped.patch`), which the model's fitted segment weights catch. The D3 compensation MIM is left out of madtrim_shift's schematic and drawing alike (`tests/faults/shift_d3_mim_missing.patch`), which the N3 loop's phase margin catches at every corner (1.6 / 4.7 / -3.2 deg against 45). The D1 MIM left out the same way (`tests/faults/shift_d1_mim_missing.patch`) is caught only at slow_cold (44.8 deg), because the drawn D1 keeps about 60 fF of wiring without it.
+A planted layout fault (`tests/faults/pair_n1_to_x.patch`, N1's lower device drawn onto X like an N2 unit) is caught by LVS in `signoff/madtrim_pair.toml`. Three planted circuit faults sit in `signoff/madtrim.toml`. The load's instance takes TRIM1 and TRIM2 in swapped order (`tests/faults/top_trim_pins_swapped.patch`), which the model's fitted segment weights catch. The D3 compensation MIM is left out of madtrim_shift's schematic and drawing alike (`tests/faults/shift_d3_mim_missing.patch`), which the N3 loop's phase margin catches at every corner (1.6 / 4.7 / -3.2 deg against 45). The D1 MIM left out the same way (`tests/faults/shift_d1_mim_missing.patch`) is no longer caught: the drawn D1, with the power-down block's D1 discharge on it, keeps the N1 loop at 45.3 deg at slow_cold without the MIM, just over the 45 deg row; it is a listed miss in `signoff/pending`.
 
 ## Model
 
@@ -169,4 +176,4 @@ make test    # unit tests of the trim procedure, the model fit, the bench measur
 
 The benches are plain ngspice decks in `benches/`, run by signoff at tt, slow_cold and fast_hot. Every pin is fed through a real source impedance, VREF carries 2 pF of the kit's MIM capacitor, and every DC reading checks that the core carries its own current, because the self-biased loop also solves at a dead and at a strong-inversion point. Every bench also fails when ngspice fell back to a transient operating point, which balances nothing. Figures that need more than a `.meas` are computed by `benches/measure.py` and `benches/sweep.py`, which have their own tests. Every deck instances the macro through one harness, `benches/harness.spice`: the pins through 1 kohm, 2 pF of MIM on VREF and the estimated wiring between the blocks, which each configuration completes with the drawn cells' inner wiring (`benches/wiring_extracted.spice`, empty, or `benches/wiring_schematic.spice`, the pair's and the load's). The trim bench of the drawn macro uses `benches/harness_macro.spice` instead, the macro's extraction as one cell with its pins and load and no estimated wiring.
 
-The crossings (ff at 70 C and 1.08 V, sf and fs at 27 C, capacitors at wcs with ff transistors and at bcs with ss) were run outside CI on this core and are recorded in `runs/crossings.md`; every row holds there. One 300 ms transient into power-down at slow_cold, code 63, is recorded in `runs/pd-vref.md`, on the core before the return was lowered (it has not been run again), and the comparison of every figure before and after the benches moved onto one harness in `runs/harness-refactor.md`. The review of the plan, of the first cut and of the drawn core, with the test for each finding, is in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`. What is not met yet is listed in `signoff/pending`.
+The crossings (ff at 70 C and 1.08 V, sf and fs at 27 C, capacitors at wcs with ff transistors and at bcs with ss) were run outside CI on the core of commit f1bcbc6, with only the pair and the load drawn and before the power-down block discharged D3 and D1, and are recorded in `runs/crossings.md`; every row held there. They have not been run again on the fully extracted core. One 300 ms transient into power-down at slow_cold, code 63, is recorded in `runs/pd-vref.md`, on the core before the return was lowered (it has not been run again), and the comparison of every figure before and after the benches moved onto one harness in `runs/harness-refactor.md`. The review of the plan, of the first cut and of the drawn core, with the test for each finding, is in `doc/design_review.rst`. Design failures met on the way are in `doc/failures/`. What is not met yet is listed in `signoff/pending`.

@@ -5,3 +5,5 @@
 **Cause.** During the kick the mirror runs hard, so its sense copy charges SNS within about 130 us, whether or not G has followed. The kick ends on that. G then rises only as fast as the mirror's picoamps charge D1 and the N1 follower lifts G, while the core's own regeneration grows from there with a time constant of picofarads over picoamps.
 
 **Fix, in part.** The final sizes (600 fF on D3, 216 fF on D1, the kick devices at 0.15/20 um and the sense sinking I_C/6) end the 1 ms ramp within 1 mV of the DC value at every corner, but at slow_cold only just: VREF enters the 1 mV band at 1.99 ms of the 2 ms bench, 0.6 mV below the DC value. A kick that also lifts D1 would cure it and is the next change to the start-up; it is not built yet.
+
+**Later.** With every block simulated from its extraction (`.ci/run` of commit 5223f7a), VREF enters the 1 mV band at 1.62 ms at slow_cold.
