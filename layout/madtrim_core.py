@@ -1,5 +1,6 @@
 # Draws madtrim_pair and madtrim_load with the kit's PCells (run by `make layout`)
-from layout.rows import Device, Drawing, LayoutError, Row, Tap, build, dummy, place_row, size_of, write, RING, EDGE, GAP
+from layout.rows import (Device, Drawing, LayoutError, Row, Tap, build, dummy, place_row, series_row, size_of, write,
+                         RING, EDGE, GAP)
 from spice import madtrim_load
 
 # Pair sizes
@@ -146,13 +147,7 @@ def load():
         return devices
 
     # the long devices in rows of their own on top, from the left tie
-    row_devices = []
-    for units in fixed_rows:
-        devices = [dummy(fixed)]
-        for position, (drain, gate, source) in enumerate(reversed(units)):
-            devices.append(Device(fixed, source, gate, drain, abut=position > 0))
-        devices.append(dummy(fixed))
-        row_devices.append(devices)
+    row_devices = [series_row(fixed, units) for units in fixed_rows]
     fixed_blank = [dummy(fixed)] + [dummy(fixed, abut=k > 0) for k in range(FIXED_ROW)] + [dummy(fixed)]
 
     # then the units, each segment's switches beside the row where it ends

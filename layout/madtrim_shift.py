@@ -1,5 +1,6 @@
 # Draws madtrim_shift with the kit's PCells (run by `make layout`)
-from layout.rows import Device, Drawing, LayoutError, Row, Tap, build, dummy, mim, place_row, size_of, EXIT, PLATE_OVER, write
+from layout.rows import (Device, Drawing, LayoutError, Row, Tap, build, dummy, mim, place_row, series_row, size_of,
+                         EXIT, PLATE_OVER, write)
 
 # Sizes
 FOLLOWER1 = size_of("w=0.3u l=10u")
@@ -28,13 +29,7 @@ def chain(size, gate, top, bottom, prefix, count):
         length = count // number + (k < count % number)
         rows.append(devices[start:start + length])
         start += length
-    drawn = []
-    for units in rows:
-        row = [dummy(size)]
-        for position, (drain, gate_net, source) in enumerate(reversed(units)):
-            row.append(Device(size, source, gate_net, drain, abut=position > 0))
-        row.append(dummy(size))
-        drawn.append(row)
+    drawn = [series_row(size, units) for units in rows]
     return drawn, [units[-1][2] for units in rows[:-1]]
 
 

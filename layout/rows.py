@@ -81,6 +81,16 @@ def dummy(size, abut=False, at=None):
     return Device(size, "VSS", "VSS", "VSS", abut, at)
 
 
+def series_row(size, units):
+    """A series stack of (drain, gate, source) units between two dummies, abutted and conducting
+    right to left, so that every unit of the stack points the same way."""
+    devices = [dummy(size)]
+    for position, (drain, gate, source) in enumerate(reversed(units)):
+        devices.append(Device(size, source, gate, drain, abut=position > 0))
+    devices.append(dummy(size))
+    return devices
+
+
 class Row:
     def __init__(self, devices, up=(), down=()):
         self.devices, self.up, self.down = devices, list(up), list(down)
