@@ -1,5 +1,5 @@
 * Madtrim power-down: header, VDDI discharge, cascode-gate clamp, mirror-gate hold, bias-sink
-* switch, VREF pull-down and D3 discharge
+* switch, VREF pull-down and D3 and D1 discharges
 .subckt madtrim_pd VDD VSS PD PDB VDDI VBPC VBP BS VREF D3 D1
 
 * PD inverter, long PMOS and stacked NMOS to keep off-state leakage low at ff, 70 C
