@@ -20,7 +20,7 @@ Madtrim is a nanowatt MOS-only voltage reference with a trimmed temperature coef
 
 ## Results
 
-The table is the datasheet's (`doc/datasheet.md`). The extracted figures come from `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit 5223f7a (2026-12-25), where all six blocks are simulated from the extraction of their layout (capacitance only) and only the wiring between the blocks is an estimate. The schematic figures come from `signoff run runs/schematic_view.toml` on commit fb3ebf8, which has the same circuit and differs from 5223f7a only in the loop-map bench's starting point, the power bench's time-out and records; there every block is simulated from its schematic, with the pair's and the load's wiring as estimated loads and no estimate for the other four blocks' own wiring. The typical corner is tt (1.2 V, 27 C); the corners are slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), given as slow_cold / fast_hot, and the spread over 20 fixed mismatch seeds is given as tt / slow_cold / fast_hot where a row runs them. A dash marks a corner where the row is not run. Every row of both configurations is met. In that `.ci/run` the main configuration ended SIGNOFF OPEN, only because one planted fault is no longer caught (listed below and in `signoff/pending`), and every other configuration ended SIGNOFF PASS; the schematic view ended SIGNOFF PASS. The seeds draw each device's mismatch in netlist order, so the two views, whose netlists list different devices, draw differently: the spread of I_C is 6.3 / 7.0 / 5.2 % extracted against 3.2 / 3.6 / 2.6 % on the schematic, and the extracted figure moved from 5.2 to 6.3 % at tt between two runs of this core when three power-down devices were added. What the plan still asks and no row judges yet is listed below and in `signoff/pending`.
+The table is the datasheet's (`doc/datasheet.md`). The extracted figures come from `signoff run signoff/madtrim.toml` inside `.ci/run` on a clean clone of commit 5223f7a (2026-12-25), where all six blocks are simulated from the extraction of their layout (capacitance only) and only the wiring between the blocks is an estimate. The schematic figures come from `signoff run runs/schematic_view.toml` on commit fb3ebf8, which has the same circuit and differs from 5223f7a only in the loop-map bench's starting point, the power bench's time-out, comments and records; there every block is simulated from its schematic, with the pair's and the load's wiring as estimated loads and no estimate for the other four blocks' own wiring. The typical corner is tt (1.2 V, 27 C); the corners are slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), given as slow_cold / fast_hot, and the spread over 20 fixed mismatch seeds is given as tt / slow_cold / fast_hot where a row runs them. A dash marks a corner where the row is not run. Every row of both configurations is met. In that `.ci/run` the main configuration ended SIGNOFF OPEN, only because one planted fault is no longer caught (listed below and in `signoff/pending`), and every other configuration ended SIGNOFF PASS; the schematic view ended SIGNOFF PASS. The seeds draw each device's mismatch in netlist order, so the two views, whose netlists list different devices, draw differently: the spread of I_C is 6.3 / 7.0 / 5.2 % extracted against 3.2 / 3.6 / 2.6 % on the schematic, and the extracted figure moved from 5.2 to 6.3 % at tt between two runs of this core when three power-down devices were added. What the plan still asks and no row judges yet is listed below and in `signoff/pending`.
 
 | Row | Limit | Typical, extracted | Corners, extracted | Seeds, extracted | Typical, schematic | Corners, schematic | Seeds, schematic |
 |---|---|---|---|---|---|---|---|
