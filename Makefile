@@ -1,7 +1,11 @@
 # Madtrim
 PYTHON ?= python3
 CONFIG := signoff/madtrim.toml
-KLAYOUT := KLAYOUT_PYTHONPATH=$(CURDIR) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes each preprocessed module to a fixed name in the temporary folder
+# and deletes it after loading, so two copies of the project building at once (the planted faults)
+# race on it: each copy gets a temporary folder of its own
+TMP := $(CURDIR)/build/tmp
+KLAYOUT := TMPDIR=$(TMP) KLAYOUT_PYTHONPATH=$(CURDIR) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: run test signoff layout extracted pictures plots load deps trim-range crossings pd-vref model-records \
 	curvature-knob settling-seeds gate-current clean
@@ -26,6 +30,7 @@ DRAWN := madtrim_pair madtrim_load madtrim_shift madtrim_mirror madtrim_startup 
 # Every drawn block and the macro that places them in build/gds, then LU.b and the wide-metal
 # spacing rules on each
 layout: deps
+	mkdir -p $(TMP)
 	$(KLAYOUT) -r layout/madtrim_core.py
 	$(KLAYOUT) -r layout/madtrim_shift.py
 	$(KLAYOUT) -r layout/madtrim_mirror.py
@@ -45,6 +50,7 @@ extracted: layout
 
 # The layout pictures in doc/
 pictures: layout
+	mkdir -p $(TMP)
 	$(KLAYOUT) -r layout/picture.py
 
 # The datasheet's plots in doc/plots/, from the run folders of the last sign-off run
