@@ -82,7 +82,7 @@ pd-vref: deps layout
 # Long records on the model at the three corners (record in runs/model-records.md)
 MODEL_CORNERS := tt slow_cold fast_hot
 RECORDS := build/signoff/model_records.sim.records/spec/records
-model-records: deps layout
+model-records: deps extracted
 	for corner in $(MODEL_CORNERS); do \
 	  signoff sim runs/model_records.toml records --corner $$corner || exit 1; \
 	  mkdir -p runs/model/$$corner; \

@@ -1,4 +1,5 @@
 """Model bench: fit the Verilog-A model at this corner, then hold it against the transistors."""
+import math
 import os
 from pathlib import Path
 
@@ -9,6 +10,9 @@ from madtrim.trim import N_CODES, TrimError, choose_code
 from model import fit, view
 
 T_NOMINAL = fit.T_NOMINAL
+ROOT = Path(__file__).resolve().parent.parent
+CARDS = ROOT / "runs" / "model"
+CARD_STEP = 5.0
 
 
 def curve(text, name, count):
@@ -26,31 +30,39 @@ def held_out_temps():
     return held, held if order[0] == temps[0] else held[::-1]
 
 
-def compare_at_code(run_dir, osdi, params, code):
-    """Transistors and model at one code at the held-out temperatures; writes compare.csv and
+def worst_difference(measured, modelled):
+    """The largest |model - transistors| of two curves at the same temperatures, in V."""
+    if not measured or len(measured) != len(modelled):
+        raise SystemExit(f"model: {len(measured)} transistor and {len(modelled)} model points")
+    differences = [abs(b - a) for a, b in zip(measured, modelled)]
+    if not all(math.isfinite(difference) for difference in differences):
+        raise SystemExit("model: a non-finite VREF")
+    return max(differences)
+
+
+def compare_at_code(run_dir, osdi, params, code, temps, order, name, about):
+    """Transistors and model at one code at temps, swept in `order`; writes NAME.csv and
     returns the worst difference in V."""
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    held, held_order = held_out_temps()
-    sweep = dict(temp_first=held_order[0], temp_last=held_order[-1],
-                 temp_step=held_order[1] - held_order[0], code=code)
+    sweep = dict(temp_first=order[0], temp_last=order[-1], temp_step=order[1] - order[0],
+                 code=code)
 
     transistors = circuit(static_pins(code, vdd), vdd, start_nodeset(vdd))
-    text = run_deck(run_dir, "transistors", template("curve").format(
+    text = run_deck(run_dir, f"{name}_transistors", template("curve").format(
         what="transistors", circuit=transistors, name="transistors", **sweep), "model")
-    measured = by_temperature(curve(text, "transistors", len(held)), held_order, held)
+    measured = by_temperature(curve(text, "transistors", len(temps)), order, temps)
     model = view.circuit(osdi, params, static_pins(code, vdd))
-    text = run_deck(run_dir, "model", template("curve").format(
+    text = run_deck(run_dir, f"{name}_model", template("curve").format(
         what="model", circuit=model, name="model", **sweep), "model")
-    modelled = by_temperature(curve(text, "model", len(held)), held_order, held)
+    modelled = by_temperature(curve(text, "model", len(temps)), order, temps)
 
-    with open(run_dir / "compare.csv", "w") as handle:
-        handle.write(f"# {corner}, code={code}, the transistors against the model at "
-                     f"temperatures the fit did not use\n")
+    with open(run_dir / f"{name}.csv", "w") as handle:
+        handle.write(f"# {corner}, code={code}, the transistors against {about}\n")
         handle.write("temp_c,vref_transistor_v,vref_model_v\n")
-        for temp, a, b in zip(held, measured, modelled):
+        for temp, a, b in zip(temps, measured, modelled):
             handle.write(f"{temp:g},{a:.7f},{b:.7f}\n")
-    return max(abs(a - b) for a, b in zip(measured, modelled))
+    return worst_difference(measured, modelled)
 
 
 def main():
@@ -80,8 +92,23 @@ def main():
         code = None
     if code is not None:
         print(f"code = {code}")
-        error = compare_at_code(run_dir, osdi, params, code)
+        held, held_order = held_out_temps()
+        error = compare_at_code(run_dir, osdi, params, code, held, held_order, "compare",
+                                "the model at temperatures the fit did not use")
         print(f"error_mv = {error * 1e3:.4f}")
+
+        # The committed card of this corner, which the datasheet tabulates, over the whole
+        # range at 5 C steps. A card that cannot be read leaves card_error_mv unprinted.
+        path = CARDS / corner / "madtrim.model"
+        try:
+            card = view.read_card(path)
+        except view.CardError as error:
+            print(f"# no committed card to compare: {error}")
+        else:
+            temps_card, order_card = corner_temps(CARD_STEP)
+            card_error = compare_at_code(run_dir, osdi, card, code, temps_card, order_card,
+                                         "card", f"the committed card {path.relative_to(ROOT)}")
+            print(f"card_error_mv = {card_error * 1e3:.4f}")
 
     # The model at every code and temperature of the load run
     try:
