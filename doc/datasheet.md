@@ -69,7 +69,7 @@ The trim needs VREF at all 64 codes at two temperatures, 0 C and 70 C, in that o
 python3 -m madtrim.trim table.csv      # temp_c,code,vref_v, 128 lines
 ```
 
-A reading averaged over 100 ms carries the output's noise from 0.1 to 10 Hz, 103 uV rms at tt, against about 0.18 mV that one code moves the end-point difference. The fit over all codes is what makes the procedure robust to it. On the model's tables with 200 draws of tester noise (M, `runs/model-records.md`) the chosen code is 27 or 28 at tt, always 22 at slow_cold and 35 or 36 at fast_hot, and the TC after trim stays within 20.3, 20.3 and 11.9 ppm/C.
+A reading averaged over 100 ms carries the output's noise from 0.1 to 10 Hz, 103 uV rms at tt, against about 0.18 mV that one code moves the end-point difference. The fit over all codes is what makes the procedure robust to it. On the model's tables with 200 draws of tester noise (M, `runs/model-records.md`) the chosen code is always 28 at tt, 22 or 23 at slow_cold and 35 or 36 at fast_hot, and the TC after trim stays within 18.5, 21.4 and 11.7 ppm/C.
 
 Mismatch moves the code more than noise does. Over 20 seeds (E, `runs/trim-range.md`) the chosen code spans 25 to 31 at tt (sigma 1.6), 19 to 25 at slow_cold (sigma 1.7) and 34 to 40 at fast_hot (sigma 1.6), so mean ±3 sigma lies inside codes 17.5 to 41.2, well inside the plan's 4 to 59. One code moves the slope by about 6 ppm/C at tt, so a part trimmed one code off lands about 6 ppm/C from its best.
 
@@ -109,9 +109,9 @@ and the source's current is I_L (T/T_R)^a exp(c_L ln^2(T/T_R)) times its supply 
 | V_T0 (mV) | 372 | 409 | 326 |
 | K_VT (mV) | 78 | 41 | 92 |
 | K_2 (mV) | -73 | -83 | -44 |
-| n | 1.45 | 1.81 | 1.23 |
-| I_SU (nA) | 113 | 182 | 83 |
-| I_L at 27 C (nA) | 18.4 | 17.4 | 19.3 |
+| n | 1.45 | 1.81 | 1.22 |
+| I_SU (nA) | 113 | 181 | 83 |
+| I_L at 27 C (nA) | 18.4 | 17.5 | 19.4 |
 | Segment weights, bit 0 to 5 (units) | 0.91, 1.92, 3.99, 8.03, 16.08, 32.07 | 0.89, 1.89, 3.97, 8.01, 16.07, 32.17 | 0.91, 1.93, 4.03, 8.08, 16.12, 31.92 |
 | Output resistance, model against transistors (MOhm, E) | 5.33 / 5.88 | 5.77 / 6.14 | 4.90 / 5.59 |
 
