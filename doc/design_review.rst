@@ -287,3 +287,10 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
      - row ``settle_wake`` (bench ``wake``, 10 us pulse) in ``signoff/madtrim.toml`` and
        ``runs/schematic_view.toml``; ``runs/settling-seeds.md``; ``discharge_d1_pa`` in row
        ``offstate_leak``
+   * - C15
+     - The committed model cards, fitted before the last block changes, read 0.37 to 0.41 mV
+       below the transistors at the trimmed code.
+     - serious
+     - Refitted by ``make model-records``, now 0.064 to 0.113 mV
+       (``doc/failures/stale-model-cards.md``).
+     - row ``model_card_match`` (bench ``model``)

@@ -44,6 +44,7 @@ The table is the datasheet's (`doc/datasheet.md`). The extracted figures come fr
 | Recovery to 0.1 mV after a 40 fC draw (us, reported) |  | 77 | 80 / 76 |  | 78 | 81 / 76 |  |
 | Output noise, 0.1 Hz to 1 kHz, `.noise` (uV rms, reported) |  | 190 | – / – |  | 190 | – / – |  |
 | Model against the transistors at the trimmed code, at 5, 15, ..., 65 C, which the fit does not use (mV) | 0.3 | 0.085 | 0.058 / 0.090 |  | 0.083 | 0.057 / 0.091 |  |
+| Committed model card against the transistors at the trimmed code, 0 to 70 C in 5 C steps (mV; the model bench on commit 210e9ea, not in E's run or the schematic view) | 0.3 | 0.089 | 0.064 / 0.113 |  | – | – |  |
 | Worst trim segment weight fitted by the model (units) | 0.5 (own row) | 0.090 | 0.169 / 0.121 |  | 0.090 | 0.169 / 0.122 |  |
 | Return ratio of the self-biased loop at its working point | 0.65 (own row) | 0.565 | 0.572 / 0.544 |  | 0.565 | 0.572 / 0.544 |  |
 | Highest return of the self-biased loop above 30 nA | 0.5 (own row) | 0.34 | 0.32 / 0.35 |  | 0.34 | 0.32 / 0.35 |  |
@@ -159,7 +160,7 @@ A planted layout fault (`tests/faults/pair_n1_to_x.patch`, N1's lower device dra
 
 ## Model
 
-`model/madtrim.va` is a Verilog-A model of the macro with the same pins, for the ADC's own simulations. It follows the ACM equations of the load, with the unit's specific current, the slope factor, the threshold's fall with temperature and its curvature, and the units that each trim segment acts as, fed by the source's current with its temperature law and its supply and output sensitivities. It also carries the output capacitance, the supply current and power-down. It is continuous-time only and compiles with OpenVAF. `model/fit.py` fits a card at each corner from block runs on the transistors that it makes itself: the macro at every code and temperature (the load with its real bias) and at code 31 (the source with its real next stage). The model bench (`benches/model_bench.py`) fits at 10 C steps, compiles the model and compares it with the transistors at the code that the trim procedure picks at 5, 15, ..., 65 C, which the fit does not use (`error_mv`), and at every code. The fitted cards of the three corners and the long records on the model (every code at every temperature, and 200 tester-noise draws of the trim) are in `runs/model/` and `runs/model-records.md`. The model has no start-up circuit, noise or mismatch, so the transistor figures stand for those.
+`model/madtrim.va` is a Verilog-A model of the macro with the same pins, for the ADC's own simulations. It follows the ACM equations of the load, with the unit's specific current, the slope factor, the threshold's fall with temperature and its curvature, and the units that each trim segment acts as, fed by the source's current with its temperature law and its supply and output sensitivities. It also carries the output capacitance, the supply current and power-down. It is continuous-time only and compiles with OpenVAF. `model/fit.py` fits a card at each corner from block runs on the transistors that it makes itself: the macro at every code and temperature (the load with its real bias) and at code 31 (the source with its real next stage). The model bench (`benches/model_bench.py`) fits at 10 C steps, compiles the model and compares it with the transistors at the code that the trim procedure picks at 5, 15, ..., 65 C, which the fit does not use (`error_mv`), and at every code. The fitted cards of the three corners and the long records on the model (every code at every temperature, and 200 tester-noise draws of the trim) are in `runs/model/` and `runs/model-records.md`. The bench also holds each corner's committed card against the transistors at the trimmed code from 0 to 70 C in 5 C steps (`card_error_mv`, row `model_card_match`). The model has no start-up circuit, noise or mismatch, so the transistor figures stand for those.
 
 ## Running it
 

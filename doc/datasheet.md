@@ -10,7 +10,8 @@ Each figure names its source in the table or the sentence that gives it.
 |---|---|---|
 | E | `signoff run signoff/madtrim.toml` in `.ci/run` on a clean clone of commit 5223f7a (2026-12-25) | every block extracted from its layout (capacitance), the wiring between the blocks estimated |
 | S | `signoff run runs/schematic_view.toml` on commit fb3ebf8, the same circuit | every block schematic, the pair's and the load's wiring estimated |
-| M | the compiled model `model/madtrim.va`, with a card fitted at each corner by `model/fit.py` in the model bench of E and again by `make model-records` (`runs/model-records.md`) | Verilog-A model |
+| M | the compiled model `model/madtrim.va`, with a card fitted at each corner by `model/fit.py` in the model bench of E and again by `make model-records` on commit 5898b78 (`runs/model-records.md`) | Verilog-A model |
+| R | `signoff sim signoff/madtrim.toml model --corner CORNER` at each corner on commit 210e9ea (2026-12-26), the same circuit as E | as E |
 
 The plots are drawn by `doc/plots.py` (`make plots`) from the run folders of E. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with the kit's resistor and capacitor corners following the transistors. Mismatch runs use 20 fixed seeds. The crossings (ff at 70 C and 1.08 V, sf and fs, capacitors against transistors) were run on the same core and are in `runs/crossings.md`.
 
@@ -56,6 +57,7 @@ Figures are tt / slow_cold / fast_hot. Where a row is run at fewer corners, a da
 | Drop and recovery after a 40 fC draw | 100 fF sampled to VREF, back within 0.1 mV | 15.8 mV, 77 us / 14.5 mV, 80 us / 17.3 mV, 76 us | reported | E |
 | Model against the transistors | trimmed code, at 5, 15, ..., 65 C, which the fit does not use | 0.085 / 0.058 / 0.090 mV | 0.3 mV | E, M |
 | Model against the transistors at every code | 0 to 70 C in 10 C steps | 0.18 / 0.23 / 0.20 mV | reported | E, M |
+| Committed model card against the transistors | card in `runs/model/CORNER/madtrim.model`, trimmed code, 0 to 70 C in 5 C steps | 0.089 / 0.064 / 0.113 mV | 0.3 mV | R, M |
 | Area | madtrim_pair, madtrim_load | 73.1 x 122.5 um, 65.6 x 37.3 um | 150 x 150 um | layout |
 | Area | the whole macro, madtrim | 190.6 x 182.2 um | | layout |
 
@@ -102,7 +104,7 @@ VREF is the drain of the load stack, fed by a cascoded PMOS mirror, so the outpu
     VREF = V_T0 - K_VT T/T_R + K_2 (T/T_R - 1)^2 + n U_T F(i_F),   F(i) = sqrt(1+i) - 2 + ln(sqrt(1+i) - 1)
     i_F = I N(c) / I_SU(T),   N(c) = 71 + sum of seg_k over the clear bits k,   I_SU(T) = I_SU (T/T_R)^b exp(c ln^2(T/T_R))
 
-and the source's current is I_L (T/T_R)^a exp(c_L ln^2(T/T_R)) times its supply and VREF sensitivities. The output capacitance, the rest of the supply current and the power-down current complete it. The load's 16 fixed units count as 16 and each of its 13 long devices as 4.2 units, because their lower threshold makes them act as far fewer than the 7.1 units of their W/L. It is continuous-time only and compiles with OpenVAF. Each corner's card is fitted by `model/fit.py` from block runs on the transistors, the macro at every code from 0 to 70 C (the load with its real bias) and at code 31 (the source with its real next stage). The model bench (`benches/model_bench.py`) fits at 10 C steps and compares the model with the transistors at the trimmed code at 5, 15, ..., 65 C, which the fit does not use. The cards that `make model-records` fitted, with the same fit at each corner, are kept in `runs/model/CORNER/madtrim.model`.
+and the source's current is I_L (T/T_R)^a exp(c_L ln^2(T/T_R)) times its supply and VREF sensitivities. The output capacitance, the rest of the supply current and the power-down current complete it. The load's 16 fixed units count as 16 and each of its 13 long devices as 4.2 units, because their lower threshold makes them act as far fewer than the 7.1 units of their W/L. It is continuous-time only and compiles with OpenVAF. Each corner's card is fitted by `model/fit.py` from block runs on the transistors, the macro at every code from 0 to 70 C (the load with its real bias) and at code 31 (the source with its real next stage). The model bench (`benches/model_bench.py`) fits at 10 C steps and compares the model with the transistors at the trimmed code at 5, 15, ..., 65 C, which the fit does not use. The cards that `make model-records` fitted, with the same fit at each corner, are kept in `runs/model/CORNER/madtrim.model`, and the model bench also holds each corner's card against the transistors at the trimmed code from 0 to 70 C in 5 C steps, so that a card left behind by a change of the circuit fails its row.
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
