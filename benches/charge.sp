@@ -6,7 +6,8 @@ rsup sup vdd 10
 vlogic logic 0 {vdd}
 xdut vdd vref 0 logic logic logic logic logic 0 madtrim_bench
 
-* A 100 fF sampling capacitor charged from 0 V to VREF takes about 40 fC: 4 uA for 10 ns at 50 us
+* A fixed 40 fC, about what a 100 fF sampling capacitor charged from 0 V takes at tt: 4 uA for
+* 10 ns at 50 us
 isample vref 0 pwl(0 0 50u 0 50.001u 4u 50.009u 4u 50.01u 0)
 
 .nodeset v(xdut.g)=0.13 v(xdut.gs)=0.33 v(xdut.d1)=0.42 v(xdut.d3)=0.44

@@ -294,3 +294,9 @@ whose test does not pass yet is listed in ``signoff/pending`` with its best figu
      - Refitted by ``make model-records``, now 0.064 to 0.113 mV
        (``doc/failures/stale-model-cards.md``).
      - row ``model_card_match`` (bench ``model``)
+   * - C16
+     - A PD falling over 1 ms ends the start-up kick early; at slow_cold VREF settles 2.16 ms
+       after PD reaches 0 V.
+     - serious
+     - None in the circuit; the pins tables require a logic edge on PD.
+     - one-off wake run, not in CI

@@ -37,7 +37,7 @@ The table is the datasheet's (`doc/datasheet.md`). The extracted figures come fr
 | VREF in power-down, worst of codes 0, 31, 63 (uV) | 50 mV (own row) | 0.06 | 0.01 / 0.75 |  | 0.08 | 0.01 / 0.88 |  |
 | Settling to 1 mV after a 10 us supply ramp (us) | 500 | 92 | 247 / 118 |  | 90 | 203 / 97 |  |
 | Settling to 1 mV after PD release, worst case (us) | 500 | 111 | 242 / 119 |  | 97 | 198 / 101 |  |
-| VREF peak above its final value on PD release, worst case (mV) | 50 (own row) | 2.6 | 0.0 / 26.7 |  | 2.2 | 0.0 / 27.5 |  |
+| VREF peak above its final value on PD release, worst case, 2 pF (mV) | 50 (own row) | 2.6 | 0.0 / 26.7 |  | 2.2 | 0.0 / 27.5 |  |
 | Peak mirror-unit current on PD release (I_C, reported) |  | 17.7 | 10.6 / 16.5 |  | 17.9 | 11.2 / 19.5 |  |
 | Start-up kick fires after 100 ms of PD from the running state | fires (own row) | yes | yes / yes |  | yes | yes / yes |  |
 | VREF after a 1 ms supply ramp (V) | 0.22 to 0.55 | 0.421 | 0.469 / 0.374 |  | 0.421 | 0.469 / 0.374 |  |
@@ -112,10 +112,10 @@ The supply draws 49.1 nA at tt and stays under the 60 nA budget row at every cor
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | ground and substrate |
 | VREF | output | reference, about 0.42 V at tt, up to 2 pF |
-| PD | input, static | 1 turns every branch off and pulls VREF to VSS |
+| PD | input | 1 turns every branch off and pulls VREF to VSS. PD must switch with a logic edge, as in the wake bench (1 us). A slowly falling PD, for example through an RC filter, can end the start-up kick before the core runs, and at slow_cold VREF then settles long after 500 us |
 | TRIM0 to TRIM5 | input, static | trim code; a set bit shorts its load segment |
 
-Madtrim has no clocked logic. PD and the trim bits are static pins, and the only gates are the PD inverter and the start-up NOR, built from transistors, so there is no logic bench or digital flow.
+Madtrim has no clocked logic. The trim bits are static pins and PD a logic input, and the only gates are the PD inverter and the start-up NOR, built from transistors, so there is no logic bench or digital flow.
 
 ## Trim at test
 

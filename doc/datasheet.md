@@ -22,7 +22,7 @@ The plots are drawn by `doc/plots.py` (`make plots`) from the run folders of E. 
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | ground and substrate |
 | VREF | output | reference, about 0.42 V at tt, up to 2 pF |
-| PD | input, static | 1 turns every branch off and pulls VREF to VSS |
+| PD | input | 1 turns every branch off and pulls VREF to VSS. PD must switch with a logic edge, as in the wake bench (1 us). A slowly falling PD, for example through an RC filter, can end the start-up kick before the core runs, and at slow_cold VREF then settles long after 500 us |
 | TRIM0 to TRIM5 | input, static | trim code, binary; a set bit shorts its segment of the load |
 
 The logic pins are driven by CMOS logic on the same VDD. There is no clock and no digital state inside.
@@ -48,13 +48,13 @@ Figures are tt / slow_cold / fast_hot. Where a row is run at fewer corners, a da
 | VREF in power-down | DC with PD = 1, worst of codes 0, 31, 63 | 0.06 / 0.01 / 0.75 uV | 50 mV | E |
 | Settling to 1 mV after a 10 us supply ramp | code 31, 2 pF | 92 / 247 / 118 us | 500 us | E |
 | Settling to 1 mV after PD release | worst of the long power-down and 10 us, 1 ms, 100 ms pulses | 111 / 243 / 119 us | 500 us | E |
-| Peak of VREF above its final value on PD release | worst case | 2.7 / 0.0 / 26.7 mV | 50 mV | E |
+| Peak of VREF above its final value on PD release | worst case, 2 pF | 2.7 / 0.0 / 26.7 mV | 50 mV | E |
 | Peak mirror-unit current on PD release | worst case, in units of its final current | 17.7 / 10.6 / 16.5 I_C | reported | E |
 | Output noise | 0.1 Hz to 1 kHz, `.noise` | 190 uV rms at tt | reported | E |
 | Reading noise | 0.1 to 10 Hz, `.noise`, code 31 | 103 / 101 / 102 uV rms | used by the trim bench | E |
 | Output resistance | code 31, 27 C, 1 Hz | 5.88 / 6.14 / 5.59 MOhm | | E |
 | Output capacitance without the load | code 31, 27 C | 597 / 573 / 618 fF | | E |
-| Drop and recovery after a 40 fC draw | 100 fF sampled to VREF, back within 0.1 mV | 15.8 mV, 77 us / 14.5 mV, 80 us / 17.3 mV, 76 us | reported | E |
+| Drop and recovery after a 40 fC draw | fixed 40 fC (4 uA for 10 ns), 2 pF MIM load, back within 0.1 mV | 15.8 mV, 77 us / 14.5 mV, 80 us / 17.3 mV, 76 us | reported | E |
 | Model against the transistors | trimmed code, at 5, 15, ..., 65 C, which the fit does not use | 0.085 / 0.058 / 0.090 mV | 0.3 mV | E, M |
 | Model against the transistors at every code | 0 to 70 C in 10 C steps | 0.18 / 0.23 / 0.20 mV | reported | E, M |
 | Committed model card against the transistors | card in `runs/model/CORNER/madtrim.model`, trimmed code, 0 to 70 C in 5 C steps | 0.089 / 0.064 / 0.113 mV | 0.3 mV | R, M |
@@ -85,7 +85,11 @@ After a supply ramp the start-up circuit senses the core current through a casco
 
 PD = 1 opens the supply header, discharges the internal rail, clamps the cascode gate, holds the mirror gate at VDD, resets the start-up's sense node and opens its kick path, opens the bias sink, discharges D1 and D3 and pulls VREF to VSS. The supply current falls to 7 to 777 pA (E, 10 ms after the edge); at fast_hot most of it is leakage out of the held mirror gate. VREF rests at 0.01 to 0.75 uV at codes 0, 31 and 63 (E). A 300 ms transient at slow_cold, code 63, on the core before the return was lowered, fell below 1 mV within 7 us and ended at the DC reading (`runs/pd-vref.md`).
 
-On release the mirror starts with no current, the start-up sees a dead core and its kick brings the mirror up, with a mirror unit's peak at 10.6 to 17.7 I_C. VREF peaks at most 26.7 mV above its final value (fast_hot) and settles to 1 mV within 111 to 243 us of the edge, worst of the long power-down and pulses of 10 us, 1 ms and 100 ms (E). Over 10 mismatch seeds at slow_cold the worst case takes 232 to 274 us (`runs/settling-seeds.md`, extracted). The kick fires after every pulse, including 100 ms of power-down entered from the running state. The ADC should not sample VREF for 600 us after release.
+On release the mirror starts with no current, the start-up sees a dead core and its kick brings the mirror up, with a mirror unit's peak at 10.6 to 17.7 I_C. With 2 pF on VREF, VREF peaks at most 26.7 mV above its final value (fast_hot) and settles to 1 mV within 111 to 243 us of the edge, worst of the long power-down and pulses of 10 us, 1 ms and 100 ms (E). Over 10 mismatch seeds at slow_cold the worst case takes 232 to 274 us (`runs/settling-seeds.md`, extracted). The kick fires after every pulse, including 100 ms of power-down entered from the running state. The ADC should not sample VREF for 600 us after release.
+
+A lighter load overshoots far more on release and after a supply ramp: with 10 fF in place of the 2 pF, VREF rose 285 mV above its final value on release from a long power-down at fast_hot, code 0, and 212 mV after a 10 us supply ramp at tt, code 31, though it settled within 102 and 95 us (one-off runs of the wake and start-up decks, extracted blocks, commit 7a047f8).
+
+The release figures hold for the wake bench's 1 us PD edge, and PD must switch with a logic edge. With PD falling linearly over 1 ms at slow_cold, code 31, the kick ran and ended while PD was still falling, before the core ran. From 0.5 to 1.5 ms after PD reached 0 V, VREF was still 160 to 190 mV low, and it came within 1 mV only 2.16 ms after PD reached 0 V (a one-off run of the wake deck's long case with that edge, extracted blocks, commit 7a047f8).
 
 ![VREF after a 10 us supply ramp](plots/startup.png)
 
@@ -93,7 +97,7 @@ On release the mirror starts with no current, the start-up sees a dead core and 
 
 ## Output and a sampling load
 
-VREF is the drain of the load stack, fed by a cascoded PMOS mirror, so the output is a current source into a diode. Its small-signal resistance is 5.6 to 6.1 MOhm and its own capacitance about 0.6 pF (E). With the 2 pF load the time constant is about 15 us at tt. A sampling ADC draws charge in short bursts, and VREF recovers from each with that time constant. A 100 fF sampling capacitor charged from 0 V to VREF takes 40 fC, which drops VREF by 15 to 17 mV, and VREF is back within 0.1 mV after 76 to 80 us (E, `benches/charge.sp`). For a smaller error or a faster rate the ADC needs a larger reservoir capacitor, or a buffer, on VREF. A larger capacitor lowers the drop in proportion but stretches the recovery by the same factor.
+VREF is the drain of the load stack, fed by a cascoded PMOS mirror, so the output is a current source into a diode. Its small-signal resistance is 5.6 to 6.1 MOhm and its own capacitance about 0.6 pF (E). With the 2 pF load the time constant is about 15 us at tt. A sampling ADC draws charge in short bursts, and VREF recovers from each with that time constant. The charge bench (`benches/charge.sp`) draws a fixed 40 fC (4 uA for 10 ns), which drops VREF by 14.5 to 17.3 mV on the 2 pF MIM load at the three corners, and VREF is back within 0.1 mV after 76 to 80 us (E). The drop is smallest at slow_cold, where the kit's MIM is at its largest. A 100 fF capacitor charged from 0 V draws 100 fF times VREF, 37 to 47 fC over the corners, and the drop grows with that charge. For a smaller error or a faster rate the ADC needs a larger reservoir capacitor, or a buffer, on VREF. A larger capacitor lowers the drop in proportion but stretches the recovery by the same factor.
 
 ![Output noise at tt](plots/noise.png)
 
