@@ -89,7 +89,7 @@ On release the mirror starts with no current, the start-up sees a dead core and 
 
 A lighter load overshoots far more on release and after a supply ramp: with 10 fF in place of the 2 pF, VREF rose 285 mV above its final value on release from a long power-down at fast_hot, code 0, and 212 mV after a 10 us supply ramp at tt, code 31, though it settled within 102 and 95 us (one-off runs of the wake and start-up decks, extracted blocks, commit 7a047f8).
 
-The release figures hold for the wake bench's 1 us PD edge, and PD must switch with a logic edge. With PD falling linearly over 1 ms at slow_cold, code 31, the kick ran and ended while PD was still falling, before the core ran. From 0.5 to 1.5 ms after PD reached 0 V, VREF was still 160 to 190 mV low, and it came within 1 mV only 2.16 ms after PD reached 0 V (a one-off run of the wake deck's long case with that edge, extracted blocks, commit 7a047f8).
+The release figures hold for the wake bench's 1 us PD edge (pins table). With PD falling linearly over 1 ms at slow_cold, code 31, the kick ran and ended while PD was still falling, before the core ran. From 0.5 to 1.5 ms after PD reached 0 V, VREF was still 160 to 190 mV low, and it came within 1 mV only 2.16 ms after PD reached 0 V (a one-off run of the wake deck's long case with that edge, extracted blocks, commit 7a047f8).
 
 ![VREF after a 10 us supply ramp](plots/startup.png)
 
